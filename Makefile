@@ -1,0 +1,35 @@
+# W-band up-conversion mixer
+
+PYTHON ?= python3
+CONFIG = signoff/upmixer.toml
+CORNER ?= tt
+
+.PHONY: deps conversion test pytest signoff tables bench clean
+
+# install the Python packages the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: the conversion bench at one corner
+conversion: deps
+	signoff sim $(CONFIG) conversion --corner $(CORNER)
+
+# any bench at one corner, as in make bench BENCH=compression
+bench: deps
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# tests, then the whole sign-off
+test: deps pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# npn13G2 device tables and their plot
+tables: deps
+	$(PYTHON) -m upmixer.tables
+
+clean:
+	rm -rf build

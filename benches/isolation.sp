@@ -1,0 +1,26 @@
+* isolation: LO leakage to RFOUT with the IF source present and silent
+
+.include fixture.spice
+.param vdd=2.4
+
+* silent IF source
+VIF ifa ifb 0
+
+.save v(rfout) v(lopa) v(lona)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run each mode
+foreach mode 0 1
+  alterparam mode_high=$mode
+  reset
+  tran 0.25p 2.4n 0 0.25p
+  set name = isolation_mode{$mode}.txt
+  wrdata $name v(rfout) v(lopa) v(lona)
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,31 @@
+* mode_pin: gm current with MODE at 0 V, open and VCC
+
+.include fixture.spice
+.param vdd=2.4 plo=-300
+
+* silent IF source
+VIF ifa ifb 0
+
+* the ten gm devices, saved by card because reset drops a control-section save
+.save @q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1e.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2a.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2b.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2c.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2d.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2e.qnpn13g2[ic]
+
+.control
+
+* MODE at 0 V (case 0), open (1) and at VCC (2)
+foreach case 0 1 2
+  alterparam mode_high=0
+  reset
+  if $case = 1
+    alter rmode r=1e12
+  end
+  if $case = 2
+    alterparam mode_high=1
+    reset
+  end
+  tran 0.1n 100n
+  let gm = 1e3*(@q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2d.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2e.qnpn13g2[ic])
+  meas tran gm_case{$case}_ma avg gm from=80n to=100n
+end
+.endc
+
+.end

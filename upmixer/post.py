@@ -1,0 +1,221 @@
+"""Bench figures from ngspice waveforms"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+IF_FREQ = 1.25e9
+LO_FREQ = 90e9
+RF_FREQ = LO_FREQ + IF_FREQ
+SOURCE_OHMS = 100.0
+LOAD_OHMS = 50.0
+
+# settled windows, whole periods of every tone and of the 50 MHz grid
+WINDOW = (1.6e-9, 4.0e-9)
+SHORT_WINDOW = (0.8e-9, 2.4e-9)
+GRID_WINDOW = (2.4e-9, 22.4e-9)
+GRID = 50e6
+
+# flat band and rejection points of the IF response
+BAND = (0.1e9, 1.25e9)
+REJECT = (2.5e9, 3.75e9)
+
+# collector and emitter columns of every npn13G2
+CORE = "xdut.xcore"
+NODES = {
+    "gm.q1": (f"{CORE}.gcp", f"{CORE}.xgm.ep"),
+    "gm.q2": (f"{CORE}.gcn", f"{CORE}.xgm.en"),
+    "quad.q1": ("xdut.outp", f"{CORE}.gcp"),
+    "quad.q2": ("xdut.outn", f"{CORE}.gcp"),
+    "quad.q3": ("xdut.outn", f"{CORE}.gcn"),
+    "quad.q4": ("xdut.outp", f"{CORE}.gcn"),
+    "buffer.q1": ("xdut.qbn", f"{CORE}.xbuffer.t"),
+    "buffer.q2": ("xdut.qbp", f"{CORE}.xbuffer.t"),
+    "buffer.qt": (f"{CORE}.xbuffer.t", f"{CORE}.xbuffer.et"),
+    "bias.qa": (f"{CORE}.xbias.qa", "0"),
+    "bias.qb": (f"{CORE}.xbias.pt", f"{CORE}.xbias.eb"),
+    "bias.qr": (f"{CORE}.tbias", f"{CORE}.xbias.er"),
+    "bias.qrep": ("xdut.vbgm", f"{CORE}.xbias.erep"),
+}
+TRANSISTORS = {name: tuple(node if node == "0" else f"v({node})" for node in pair) for name, pair in NODES.items()}
+MODES = {0: "lp", 1: "hl"}
+
+# after the 100 ns supply ramp, before the late reference at 1.1 us
+POWERUP_SETTLED = (0.3e-6, 1.0e-6)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def window_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def source_dbm(columns, positive, negative, freq, window):
+    emf = abs(measure.tone(columns["time"], columns[positive] - columns[negative], freq, *window))
+    return measure.available_power_dbm(emf, SOURCE_OHMS)
+
+
+def output_dbm(columns, freq, window):
+    return measure.tone_power_dbm(columns["time"], columns["v(rfout)"], freq, *window, LOAD_OHMS)
+
+
+def gain_db(columns, if_freq, window):
+    available = source_dbm(columns, "v(ifa)", "v(ifb)", if_freq, window)
+    return measure.conversion_gain_db(output_dbm(columns, LO_FREQ + if_freq, window), available)
+
+
+def mode_files(folder, stem):
+    files = {mode: folder / f"{stem}_mode{mode}.txt" for mode in MODES}
+    for path in files.values():
+        print(f"reading {path.name}")
+    return {MODES[mode]: measure.read_waveforms(path) for mode, path in files.items()}
+
+
+def conversion(folder):
+    figures = {}
+    for mode, columns in mode_files(folder, "conversion").items():
+        time = columns["time"]
+        figures[f"cg_{mode}_db"] = gain_db(columns, IF_FREQ, WINDOW)
+
+        # quad drive, supply power and LO buffer tail
+        drive = columns["v(xdut.qbp)"] - columns["v(xdut.qbn)"]
+        figures[f"lo_swing_{mode}_v"] = abs(measure.tone(time, drive, LO_FREQ, *WINDOW))
+        figures[f"power_{mode}_mw"] = 1e3 * window_mean(time, -columns["i(vcc)"] * columns["v(vcc)"], *WINDOW)
+        tails = [name for name in columns if name.endswith("qnpn13g2[ic]")]
+        if len(tails) != 2:
+            raise measure.MeasureError(f"expected the two LO buffer tail currents, found {tails}")
+        figures[f"lo_tail_{mode}_ma"] = 1e3 * sum(window_mean(time, columns[name], *WINDOW) for name in tails)
+    figures["cg_min_db"] = min(figures["cg_lp_db"], figures["cg_hl_db"])
+    for name, value in figures.items():
+        report(name, value)
+
+
+def grid_tones(columns, window, highest):
+    """The 50 MHz bins that the IF source drives, with their available power."""
+    found = {}
+    for step in range(1, round(highest / GRID) + 1):
+        freq = step * GRID
+        found[freq] = source_dbm(columns, "v(ifa)", "v(ifb)", freq, window)
+    loudest = max(found.values())
+    return {freq: level for freq, level in found.items() if level > loudest - 30}
+
+
+def if_response(folder):
+    figures = {}
+    bands = mode_files(folder, "if_band")
+    thirds = mode_files(folder, "if_3g75")
+    for mode, columns in bands.items():
+
+        # gain at every driven bin
+        tones = grid_tones(columns, GRID_WINDOW, 4e9)
+        print(f"{mode}: {len(tones)} IF tones from {min(tones) / 1e9:g} to {max(tones) / 1e9:g} GHz")
+        if not {*BAND, REJECT[0]} <= set(tones):
+            raise measure.MeasureError(f"the IF multitone lacks {BAND} or {REJECT[0]}")
+        freqs = np.array(sorted(tones))
+        gains = np.array([measure.conversion_gain_db(output_dbm(columns, LO_FREQ + freq, GRID_WINDOW), tones[freq]) for freq in freqs])
+        for freq, gain in zip(freqs, gains):
+            print(f"{mode}: {freq / 1e9:5.2f} GHz  {gain:7.3f} dB")
+
+        # flat band, rise and rejection
+        figures[f"flatness_{mode}_db"] = measure.flatness_db(freqs, gains, *BAND)
+        figures[f"rise_{mode}_db"] = measure.largest_rise_db(freqs, gains, *BAND)
+        figures[f"reject_2g5_{mode}_db"] = measure.rejection_db(freqs, gains, BAND[1], REJECT[0])
+        third = gain_db(thirds[mode], REJECT[1], WINDOW)
+        figures[f"reject_3g75_{mode}_db"] = measure.rejection_db([BAND[1], REJECT[1]], [gains[freqs == BAND[1]][0], third], BAND[1], REJECT[1])
+
+    # worse mode
+    for name in ("flatness", "rise"):
+        figures[f"{name}_db"] = max(figures[f"{name}_lp_db"], figures[f"{name}_hl_db"])
+    for name in ("reject_2g5", "reject_3g75"):
+        figures[f"{name}_db"] = min(figures[f"{name}_lp_db"], figures[f"{name}_hl_db"])
+    for name, value in figures.items():
+        report(name, value)
+
+
+def compression(folder):
+    figures = {}
+    for number, mode in MODES.items():
+
+        # read the drive steps in order
+        paths = list(folder.glob(f"compression_mode{number}_*.txt"))
+        if len(paths) < 5:
+            raise measure.MeasureError(f"{mode}: only {len(paths)} drive steps in {folder}")
+        steps = []
+        for path in paths:
+            columns = read_with_ground(path)
+            drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, WINDOW)
+            steps.append((drive, output_dbm(columns, RF_FREQ, WINDOW), *measure.largest_vce(columns, TRANSISTORS)))
+        steps.sort()
+        drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
+        for drive, output, vce, name in steps:
+            print(f"{mode}: in {drive:7.2f} dBm  out {output:7.2f} dBm  gain {output - drive:6.2f} dB  V_CE {vce:.3f} V ({name})")
+
+        # compression point, then V_CE up to 3 dB beyond it
+        ip1db, op1db = measure.compression_point(drives, outputs)
+        if drives[-1] < ip1db + 3:
+            raise measure.MeasureError(f"{mode}: the sweep stops at {drives[-1]:.2f} dBm, short of iP1dB + 3 dB ({ip1db + 3:.2f} dBm)")
+        reach = np.searchsorted(drives, ip1db + 3 - 1e-9) + 1
+        vce, name = max((step[2], step[3]) for step in steps[:reach])
+        print(f"{mode}: largest V_CE {vce:.3f} V at {name}, drive up to {drives[reach - 1]:.2f} dBm")
+        figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_max_{mode}_v": vce}
+    figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
+    figures["vce_max_v"] = max(figures["vce_max_lp_v"], figures["vce_max_hl_v"])
+    for name, value in figures.items():
+        report(name, value)
+
+
+def isolation(folder):
+    figures = {}
+    for mode, columns in mode_files(folder, "isolation").items():
+        drive = source_dbm(columns, "v(lopa)", "v(lona)", LO_FREQ, SHORT_WINDOW)
+        leak = output_dbm(columns, LO_FREQ, SHORT_WINDOW)
+        print(f"{mode}: LO {drive:.2f} dBm available, {leak:.2f} dBm at RFOUT")
+        figures[f"lo_iso_{mode}_db"] = drive - leak
+    figures["lo_iso_db"] = min(figures.values())
+    for name, value in figures.items():
+        report(name, value)
+
+
+def read_with_ground(path):
+    print(f"reading {path.name}")
+    columns = measure.read_waveforms(path)
+    columns["0"] = np.zeros_like(columns["time"])
+    return columns
+
+
+def powerup(folder):
+    figures = {}
+    for case, name in enumerate(("present", "absent", "late")):
+        columns = read_with_ground(folder / f"powerup_case{case}.txt")
+        for device, (collector, emitter) in TRANSISTORS.items():
+            vce = columns[collector] - columns[emitter]
+            print(f"{name}: {device:10s} V_CE max {vce.max():.3f} V at {columns['time'][vce.argmax()] * 1e9:.0f} ns")
+        figures[f"vce_powerup_{name}_v"] = measure.largest_vce(columns, TRANSISTORS)[0]
+
+        # supply current once the ramp has settled, before a late IREF arrives
+        time = columns["time"]
+        settled = (time >= POWERUP_SETTLED[0]) & (time <= POWERUP_SETTLED[1])
+        figures[f"idd_powerup_{name}_ua"] = 1e6 * np.abs(columns["i(vcc)"][settled]).max()
+    for name, value in figures.items():
+        report(name, value)
+
+
+BENCHES = {"conversion": conversion, "if_response": if_response, "compression": compression, "isolation": isolation, "powerup": powerup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m upmixer.post {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[1]](Path(os.environ.get("SIGNOFF_DIR", ".")))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

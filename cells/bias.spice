@@ -10,14 +10,14 @@ XMP1 pd1 pd1 vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 
 * PTAT current from a dVBE (Widlar) leg
 XMP2 qa pd1 vcc vcc sg13_hv_pmos w=20u l=1u ng=2  $ 100 uA into the unit diode
-XQA qa qa gnd gnd npn13G2 Nx=1
-XQB pt qa eb gnd npn13G2 Nx=8  $ area ratio 8, dVBE 54 mV at 27 C
+XQA qa qa gnd gnd npn13G2 Nx=1  $ 1.6 mA/um2, V_BE 0.79 V (device tables)
+XQB pt qa eb gnd npn13G2 Nx=8  $ area ratio 8, dVBE 54 mV at 27 C, 0.2 mA/um2 (device tables)
 XRP eb gnd gnd rsil w=1u l=75.6u  $ 538 ohm, 100 uA at 27 C
 XMP3 pt pt vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 
 * LO buffer tail reference, same rsil as the loads
 XMP4 tbias pt vcc vcc sg13_hv_pmos w=60u l=1u ng=6  $ 3 x the PTAT current
-XQR tbias tbias er gnd npn13G2 Nx=1  $ density of the 2 x Nx 10 tail at 1/20 of its current
+XQR tbias tbias er gnd npn13G2 Nx=1  $ 4.8 mA/um2 at 0.3 mA, the tail density (device tables)
 XRER er gnd gnd rsil w=1u l=46.3u  $ 333 ohm
 XCTB tbias gnd cap_cmim w=20u l=20u
 
@@ -32,7 +32,7 @@ XMN4 pd2s iref gnd gnd sg13_hv_nmos w=10u l=1u ng=1
 XMN5 pd2 mode pd2s gnd sg13_hv_nmos w=10u l=0.45u ng=1
 XMP5 pd2 pd2 vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 XMP6 vbgm pd2 vcc vcc sg13_hv_pmos w=100u l=1u ng=10  $ 0.5 mA low power, 1 mA high linearity
-XQREP vbgm vbgm erep gnd npn13G2 Nx=1  $ one tenth of a gm transistor at its density
+XQREP vbgm vbgm erep gnd npn13G2 Nx=1  $ one tenth of a gm side, 8 and 16 mA/um2 by mode (device tables)
 XRER1 erep xr gnd rsil w=0.6u l=1.29u  $ 30 ohm, 10 x RE
 XRCMR xr gnd gnd rsil w=0.5u l=15.86u  $ 240 ohm, 20 x the shared resistor
 XRHLR xr xrs gnd rsil w=0.5u l=13u  $ 200 ohm

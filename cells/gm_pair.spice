@@ -5,7 +5,7 @@
 * degenerated common-emitter pair
 * Each side is five Nx 2 devices, because the kit draws area mismatch per instance (10 %)
 * and averaging five cuts the LO leakage from the pair's current offset by 7 dB.
-XQ1A cp bp ep gnd npn13G2 Nx=2  $ 8 mA/um2 low power, 16 mA/um2 high linearity (device tables); re 2.85 ohm per side
+XQ1A cp bp ep gnd npn13G2 Nx=2  $ 8 and 16 mA/um2 by mode, fT 246 and 306 GHz (device tables)
 XQ1B cp bp ep gnd npn13G2 Nx=2
 XQ1C cp bp ep gnd npn13G2 Nx=2
 XQ1D cp bp ep gnd npn13G2 Nx=2

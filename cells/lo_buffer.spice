@@ -3,7 +3,7 @@
 .subckt lo_buffer qbp qbn lip lin tbias vcc gnd
 
 * limiting pair
-XQ1 qbn lip t gnd npn13G2 Nx=4  $ 12 mA/um2 at 3 mA, switches 6 mA (device tables)
+XQ1 qbn lip t gnd npn13G2 Nx=4  $ 12 mA/um2 at 3 mA, 24 mA/um2 switched, fT 284 to 333 GHz (device tables)
 XQ2 qbp lin t gnd npn13G2 Nx=4
 
 * loads set the quad base level
@@ -12,7 +12,7 @@ XRL2 vcc qbp gnd rsil w=2u l=31u
 XRSH qbp qbn gnd rsil w=2u l=70u  $ 250 ohm, DC neutral, sets the quad drive
 
 * PTAT tail
-XQT1 t tbias et gnd npn13G2 Nx=10  $ 20 units at the reference density, 6 mA
+XQT1 t tbias et gnd npn13G2 Nx=10  $ 20 units at the 4.8 mA/um2 of the reference (device tables)
 XQT2 t tbias et gnd npn13G2 Nx=10
 XRET et gnd gnd rsil w=8u l=17.8u  $ 16.7 ohm, 20 x below the reference emitter resistor
 

@@ -1,7 +1,6 @@
 """Measurement function tests"""
 
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -177,7 +176,6 @@ def test_conversion_gain_sign_and_checks():
             conversion_gain_db(output, source)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_tone_on_ngspice_output(tmp_path):
     deck = tmp_path / "tone.cir"
     deck.write_text(

@@ -74,7 +74,7 @@ def test_unknown_temperature_raises():
 
 def test_missing_table_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
-        lookup(2, 27, 1e-3)
+        lookup(3, 27, 1e-3)
     shutil.copy(table_path(10), tmp_path)
     assert lookup(10, 27, 5e-3, table_dir=tmp_path)["vbe_v"] > 0
     with pytest.raises(FileNotFoundError):

@@ -25,7 +25,8 @@ GRID = 50e6
 BAND = (0.1e9, 1.25e9)
 REJECT = (2.5e9, 3.75e9)
 
-# collector and emitter columns of every npn13G2
+# collector and emitter columns of every npn13G2; the five devices of a gm side,
+# and the two tail devices, share their nodes
 CORE = "xdut.xcore"
 NODES = {
     "gm.q1": (f"{CORE}.gcp", f"{CORE}.xgm.ep"),
@@ -140,8 +141,13 @@ def if_response(folder):
         report(name, value)
 
 
+def device_vce(columns):
+    """The largest V_CE of each npn13G2 over the run."""
+    return {name: (columns[collector] - columns[emitter]).max() for name, (collector, emitter) in TRANSISTORS.items()}
+
+
 def compression(folder):
-    figures = {}
+    figures, devices = {}, {}
     for number, mode in MODES.items():
 
         # read the drive steps in order
@@ -152,10 +158,10 @@ def compression(folder):
         for path in paths:
             columns = read_with_ground(path)
             drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, WINDOW)
-            steps.append((drive, output_dbm(columns, RF_FREQ, WINDOW), *measure.largest_vce(columns, TRANSISTORS)))
-        steps.sort()
+            steps.append((drive, output_dbm(columns, RF_FREQ, WINDOW), device_vce(columns), *measure.largest_vce(columns, TRANSISTORS)))
+        steps.sort(key=lambda step: step[0])
         drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
-        for drive, output, vce, name in steps:
+        for drive, output, _, vce, name in steps:
             print(f"{mode}: in {drive:7.2f} dBm  out {output:7.2f} dBm  gain {output - drive:6.2f} dB  V_CE {vce:.3f} V ({name})")
 
         # compression point, then V_CE up to 3 dB beyond it
@@ -163,11 +169,17 @@ def compression(folder):
         if drives[-1] < ip1db + 3:
             raise measure.MeasureError(f"{mode}: the sweep stops at {drives[-1]:.2f} dBm, short of iP1dB + 3 dB ({ip1db + 3:.2f} dBm)")
         reach = np.searchsorted(drives, ip1db + 3 - 1e-9) + 1
-        vce, name = max((step[2], step[3]) for step in steps[:reach])
+        vce, name = max((step[3], step[4]) for step in steps[:reach])
         print(f"{mode}: largest V_CE {vce:.3f} V at {name}, drive up to {drives[reach - 1]:.2f} dBm")
+        for step in steps[:reach]:
+            for device, value in step[2].items():
+                devices[device] = max(devices.get(device, -np.inf), value)
         figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_max_{mode}_v": vce}
+
+    # both modes
     figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
     figures["vce_max_v"] = max(figures["vce_max_lp_v"], figures["vce_max_hl_v"])
+    figures |= {f"vce_{device.replace('.', '_')}_v": value for device, value in devices.items()}
     for name, value in figures.items():
         report(name, value)
 

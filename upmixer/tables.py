@@ -24,7 +24,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = "ihp-sg13g2"
 SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 
-NX_VALUES = (1, 4, 8, 10)
+NX_VALUES = (1, 2, 4, 8, 10)
 TEMPERATURES = (-40, 27, 85)
 EMITTER_AREA_UM2 = 0.07 * 0.90
 VCE = 1.2

@@ -1,0 +1,85 @@
+"""Datasheet plots from a sign-off run"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post
+
+ROOT = Path(__file__).resolve().parent.parent
+PLOTS = ROOT / "doc" / "plots"
+LABELS = {"lp": "low power", "hl": "high linearity"}
+
+
+def if_gains(folder):
+    """Gain against IF frequency in each mode, from the multitone runs."""
+    curves = {}
+    for mode, columns in post.mode_files(folder, "if_band").items():
+        tones = post.grid_tones(columns, post.GRID_WINDOW, 4e9)
+        freqs = np.array(sorted(tones))
+        curves[mode] = (freqs, [measure.conversion_gain_db(post.output_dbm(columns, post.LO_FREQ + freq, post.GRID_WINDOW), tones[freq]) for freq in freqs])
+    return curves
+
+
+def compression_curves(folder):
+    """Output power against available IF power in each mode."""
+    curves = {}
+    for number, mode in post.MODES.items():
+        points = []
+        for path in folder.glob(f"compression_mode{number}_*.txt"):
+            columns = measure.read_waveforms(path)
+            points.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.WINDOW), post.output_dbm(columns, post.RF_FREQ, post.WINDOW)))
+        if len(points) < 5:
+            raise measure.MeasureError(f"{folder}: too few compression steps for {mode}")
+        curves[mode] = tuple(map(np.array, zip(*sorted(points))))
+    return curves
+
+
+def save(figure, name, source):
+    path = PLOTS / name
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "upmixer/plots.py", "Source": source})
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m upmixer.plots")
+    parser.add_argument("run", type=Path, help="spec folder of a sign-off run, as build/signoff/upmixer/spec")
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # conversion gain against IF
+    source = f"schematic, if_response bench at {options.corner}"
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for mode, (freqs, gains) in if_gains(options.run / "if_response" / options.corner).items():
+        axes.plot(freqs / 1e9, gains, marker="o", markersize=3, label=LABELS[mode])
+    axes.set_xlabel("IF frequency (GHz)")
+    axes.set_ylabel("SSB conversion gain (dB)")
+    axes.set_title(f"Conversion gain to the upper sideband ({source})", fontsize=9)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    axes.legend(fontsize=8)
+    save(figure, "if_response.png", source)
+    plt.close(figure)
+
+    # output power against drive
+    source = f"schematic, compression bench at {options.corner}"
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for mode, (drive, output) in compression_curves(options.run / "compression" / options.corner).items():
+        axes.plot(drive, output, marker="o", markersize=3, label=LABELS[mode])
+    axes.set_xlabel("available IF power (dBm)")
+    axes.set_ylabel("output power at 91.25 GHz (dBm)")
+    axes.set_title(f"Compression ({source})", fontsize=9)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    axes.legend(fontsize=8)
+    save(figure, "compression.png", source)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

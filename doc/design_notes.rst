@@ -51,6 +51,33 @@ secondary, which gave 3.37 dB. Raising the primary capacitor by 18 % from there 
 0.35 dB, and raising the secondary capacitor by 27 % cost 0.42 dB. The LO tank was swept from 50 to 95 pH at the same time and 60 pH gave
 the largest gain in both modes.
 
+High-linearity compression short at the slow corner
+---------------------------------------------------
+
+With the first output network, the whole ``signoff run`` gave a
+high-linearity OP1dB of -5.13 dBm at the slow corner against the -4 dBm
+row. The gain fell gradually from low drive, because the small LO swing at
+the slow corner (0.22 V at the quad bases) switched the larger currents
+slowly and the collectors saw less than the planned 50 ohm.
+
+The retuned output network raised the output power for the same current,
+and OP1dB at the slow corner moved to about -3.6 dBm in a sweep of the
+high-linearity mode alone. Raising the DC-neutral LO buffer shunt from 150
+to 250 ohm increased the quad drive to 0.27 V at the slow corner and gave
+-2.71 dBm at the slow corner in ``signoff sim signoff/upmixer.toml
+compression --corner tt,slow,fast``.
+
+Quad V_CE over 1.6 V after the output match
+-------------------------------------------
+
+The retuned output network also raised the collector swing. At 3 dB past
+input P1dB in high-linearity mode the quad reached 1.63 V at the typical
+corner and 1.70 V at the fast corner. A 5 ohm rsil feed at the balun centre
+tap, decoupled with 2.4 pF, now drops the quad collectors by 0.1 V in
+high-linearity mode and 0.05 V in low-power mode. The same compression run
+gave a largest V_CE of 1.514 V at the fast corner. The quad headroom at the
+low end stays above 0.6 V, as the headroom check in the datasheet shows.
+
 Bias resistor current density
 -----------------------------
 

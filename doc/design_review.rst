@@ -39,7 +39,8 @@ fast corners unless a row names fewer.
        gm emitter resistor is switched with the mode.
      - ``compression`` at all corners, both modes, to iP1dB + 3 dB (row
        vce_max). The crossings cold at 2.6 V and hot at 2.2 V are not run
-       yet and stand in the pending list.
+       yet. They are run with the other crossings when the corners are
+       closed, and stand in the pending list until then.
    * - DR3
      - high
      - The collector swing counted only the upper sideband. Both sidebands
@@ -99,7 +100,8 @@ fast corners unless a row names fewer.
        cold, and 2.5 GHz rejection drops to 4.9 dB.
      - The termination is rppd.
      - ``if_response`` at every corner. The passives-against-transistors
-       crossings are not run yet and stand in the pending list.
+       crossings are not run yet. They are run when the corners are closed,
+       and stand in the pending list until then.
    * - R11
      - high
      - Every binding row sits in a configuration that simulates the
@@ -110,4 +112,4 @@ fast corners unless a row names fewer.
        extracted from the current GDS and fails when that netlist is
        missing or the schematic core is loaded.
      - Not built yet, because the core is not drawn. The rule stands in the
-       pending list under the layout item.
+       pending list under the layout item and is built with the drawn core.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/upmixer.toml
 CORNER ?= tt
 
-.PHONY: deps conversion test pytest signoff tables bench clean
+.PHONY: deps conversion test pytest rebuilt signoff tables bench clean
 
 # install the Python packages the project imports
 deps:
@@ -18,11 +18,15 @@ conversion: deps
 bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# tests, then the whole sign-off
-test: deps pytest signoff
+# tests, then the whole sign-off on freshly built views
+test: deps pytest rebuilt signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# device tables built again for signoff's comparison with the committed ones
+rebuilt:
+	$(PYTHON) -m upmixer.tables --out build/rebuilt/tables
 
 signoff:
 	signoff run $(CONFIG)

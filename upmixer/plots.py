@@ -37,10 +37,23 @@ def compression_curves(folder):
     return curves
 
 
-def save(figure, name, source):
-    path = PLOTS / name
+def draw(curves, xlabel, ylabel, title, name, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for mode, (x, y) in curves.items():
+        axes.plot(x, y, marker="o", markersize=3, label=LABELS[mode])
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title} ({source})", fontsize=9)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    axes.legend(fontsize=8)
     figure.tight_layout()
+    path = PLOTS / name
     figure.savefig(path, metadata={"Software": "upmixer/plots.py", "Source": source})
+    plt.close(figure)
     print(f"wrote {path.relative_to(ROOT)}")
 
 
@@ -50,35 +63,14 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args(argv)
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     # conversion gain against IF
-    source = f"schematic, if_response bench at {options.corner}"
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for mode, (freqs, gains) in if_gains(options.run / "if_response" / options.corner).items():
-        axes.plot(freqs / 1e9, gains, marker="o", markersize=3, label=LABELS[mode])
-    axes.set_xlabel("IF frequency (GHz)")
-    axes.set_ylabel("SSB conversion gain (dB)")
-    axes.set_title(f"Conversion gain to the upper sideband ({source})", fontsize=9)
-    axes.grid(True, linewidth=0.4, alpha=0.6)
-    axes.legend(fontsize=8)
-    save(figure, "if_response.png", source)
-    plt.close(figure)
+    gains = {mode: (freqs / 1e9, values) for mode, (freqs, values) in if_gains(options.run / "if_response" / options.corner).items()}
+    draw(gains, "IF frequency (GHz)", "SSB conversion gain (dB)", "Conversion gain to the upper sideband",
+         "if_response.png", f"schematic, if_response bench at {options.corner}")
 
     # output power against drive
-    source = f"schematic, compression bench at {options.corner}"
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for mode, (drive, output) in compression_curves(options.run / "compression" / options.corner).items():
-        axes.plot(drive, output, marker="o", markersize=3, label=LABELS[mode])
-    axes.set_xlabel("available IF power (dBm)")
-    axes.set_ylabel("output power at 91.25 GHz (dBm)")
-    axes.set_title(f"Compression ({source})", fontsize=9)
-    axes.grid(True, linewidth=0.4, alpha=0.6)
-    axes.legend(fontsize=8)
-    save(figure, "compression.png", source)
-    plt.close(figure)
+    draw(compression_curves(options.run / "compression" / options.corner), "available IF power (dBm)", "output power at 91.25 GHz (dBm)",
+         "Compression", "compression.png", f"schematic, compression bench at {options.corner}")
 
 
 if __name__ == "__main__":

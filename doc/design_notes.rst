@@ -20,9 +20,11 @@ the quad commutates that offset into an LO tone at RFOUT.
 
 Each side is now five Nx 2 devices in parallel, which averages five draws
 and lowers the offset by a factor of 2.2. The same run then gave 25.4 dB in
-the worst sample and 20 of 20 samples met the row. The margin is small, and
-ten Nx 1 devices per side would give about 3 dB more at the cost of more
-collector-substrate capacitance at the quad emitters.
+the worst sample and 20 of 20 samples met the row. After the larger LO
+drive described below, the whole ``signoff run`` on commit b29a962 gave
+27.2 dB in the worst sample. Ten Nx 1 devices per side would give about
+3 dB more at the cost of more collector-substrate capacitance at the quad
+emitters.
 
 Keep-alive gate left open
 -------------------------
@@ -45,27 +47,29 @@ Output network tuning
 The balun tuning capacitors were first sized from an ideal-transformer
 estimate (42 fF across the primary with the quad collectors, 45 fF across
 the secondary). The ``conversion`` bench gave 2.04 dB low-power gain, just
-above the 2 dB stretch row. A sweep of both capacitors at the typical corner
-found the best match at 32 fF across the primary and 24 fF across the
-secondary, which gave 3.37 dB. Raising the primary capacitor by 18 % from there cost
-0.35 dB, and raising the secondary capacitor by 27 % cost 0.42 dB. The LO tank was swept from 50 to 95 pH at the same time and 60 pH gave
-the largest gain in both modes.
+above the 2 dB stretch row. A sweep of both capacitors, run on copies of
+the ``conversion`` deck at the typical corner in low-power mode, found the
+best match at 32 fF across the primary and 24 fF across the secondary,
+which gave 3.37 dB. Raising the primary capacitor by 18 % from there cost
+0.35 dB, and raising the secondary capacitor by 27 % cost 0.42 dB. The LO
+tank was swept from 50 to 95 pH at the same time, and 60 pH gave the
+largest gain in both modes.
 
 High-linearity compression short at the slow corner
 ---------------------------------------------------
 
 With the first output network, the whole ``signoff run`` gave a
 high-linearity OP1dB of -5.13 dBm at the slow corner against the -4 dBm
-row. The gain fell gradually from low drive, because the small LO swing at
-the slow corner (0.22 V at the quad bases) switched the larger currents
-slowly and the collectors saw less than the planned 50 ohm.
+row. The gain fell gradually from low drive, and the LO swing at the quad
+bases was only 0.22 V at the slow corner against 0.29 V at the typical
+one.
 
 The retuned output network raised the output power for the same current,
-and OP1dB at the slow corner moved to about -3.6 dBm in a sweep of the
-high-linearity mode alone. Raising the DC-neutral LO buffer shunt from 150
-to 250 ohm increased the quad drive to 0.27 V at the slow corner and gave
--2.71 dBm at the slow corner in ``signoff sim signoff/upmixer.toml
-compression --corner tt,slow,fast``.
+and OP1dB at the slow corner moved to about -3.6 dBm in a short sweep of
+the high-linearity mode alone, run on a copy of the ``compression`` deck.
+Raising the DC-neutral LO buffer shunt from 150 to 250 ohm increased the
+quad drive to 0.27 V at the slow corner and gave -2.71 dBm there in
+``signoff sim signoff/upmixer.toml compression --corner tt,slow,fast``.
 
 Quad V_CE over 1.6 V after the output match
 -------------------------------------------

@@ -1,7 +1,6 @@
 """Bench figures from ngspice waveforms"""
 
 import os
-import re
 import sys
 from pathlib import Path
 

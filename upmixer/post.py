@@ -142,11 +142,17 @@ def if_response(folder):
 
 def device_vce(columns):
     """The largest V_CE of each npn13G2 over the run."""
-    return {name: (columns[collector] - columns[emitter]).max() for name, (collector, emitter) in TRANSISTORS.items()}
+    return {name: measure.largest_vce(columns, {name: pair})[0] for name, pair in TRANSISTORS.items()}
+
+
+def largest(devices):
+    """The largest V_CE and its transistor; the first listed wins a tie."""
+    name = max(devices, key=devices.get)
+    return devices[name], name
 
 
 def compression(folder):
-    figures, devices = {}, {}
+    figures, worst = {}, {}
     for number, mode in MODES.items():
 
         # read the drive steps in order
@@ -157,7 +163,8 @@ def compression(folder):
         for path in paths:
             columns = read_with_ground(path)
             drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, WINDOW)
-            steps.append((drive, output_dbm(columns, RF_FREQ, WINDOW), device_vce(columns), *measure.largest_vce(columns, TRANSISTORS)))
+            devices = device_vce(columns)
+            steps.append((drive, output_dbm(columns, RF_FREQ, WINDOW), devices, *largest(devices)))
         steps.sort(key=lambda step: step[0])
         drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
         for drive, output, _, vce, name in steps:
@@ -172,13 +179,13 @@ def compression(folder):
         print(f"{mode}: largest V_CE {vce:.3f} V at {name}, drive up to {drives[reach - 1]:.2f} dBm")
         for step in steps[:reach]:
             for device, value in step[2].items():
-                devices[device] = max(devices.get(device, -np.inf), value)
+                worst[device] = max(worst.get(device, -np.inf), value)
         figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_max_{mode}_v": vce}
 
     # both modes
     figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
     figures["vce_max_v"] = max(figures["vce_max_lp_v"], figures["vce_max_hl_v"])
-    figures |= {f"vce_{device.replace('.', '_')}_v": value for device, value in devices.items()}
+    figures |= {f"vce_{device.replace('.', '_')}_v": value for device, value in worst.items()}
     for name, value in figures.items():
         report(name, value)
 
@@ -206,13 +213,13 @@ def powerup(folder):
     figures = {}
     for case, name in enumerate(("present", "absent", "late")):
         columns = read_with_ground(folder / f"powerup_case{case}.txt")
+        time = columns["time"]
         for device, (collector, emitter) in TRANSISTORS.items():
             vce = columns[collector] - columns[emitter]
-            print(f"{name}: {device:10s} V_CE max {vce.max():.3f} V at {columns['time'][vce.argmax()] * 1e9:.0f} ns")
-        figures[f"vce_powerup_{name}_v"] = measure.largest_vce(columns, TRANSISTORS)[0]
+            print(f"{name}: {device:10s} V_CE max {vce.max():.3f} V at {time[vce.argmax()] * 1e9:.0f} ns")
+        figures[f"vce_powerup_{name}_v"] = largest(device_vce(columns))[0]
 
         # supply current once the ramp has settled, before a late IREF arrives
-        time = columns["time"]
         settled = (time >= POWERUP_SETTLED[0]) & (time <= POWERUP_SETTLED[1])
         figures[f"idd_powerup_{name}_ua"] = 1e6 * np.abs(columns["i(vcc)"][settled]).max()
     for name, value in figures.items():

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/upmixer.toml
 CORNER ?= tt
 
-.PHONY: deps conversion test pytest rebuilt signoff tables bench clean
+.PHONY: deps conversion test pytest rebuilt signoff tables bench layout crossings clean
 
 # install the Python packages the project imports
 deps:
@@ -30,6 +30,15 @@ rebuilt:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the drawn core, with the klayout module of the machine's Python
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/draw_core.py
+
+# block benches at the crossings of the corner ranges, outside CI
+crossings: deps layout
+	$(PYTHON) -m upmixer.crossings
 
 # npn13G2 device tables and their plot
 tables: deps

@@ -6,8 +6,27 @@
 * silent IF source
 VIF ifa ifb 0
 
-* the ten gm devices, saved by card because reset drops a control-section save
-.save @q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic] @q.xdut.xcore.xgm.xq1e.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2a.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2b.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2c.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2d.qnpn13g2[ic] @q.xdut.xcore.xgm.xq2e.qnpn13g2[ic]
+* the twenty gm devices, saved by card because reset drops a control-section save
+.save @q.xdut.xcore.xgm.xq1a.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1e.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1f.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1g.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1h.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1i.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1j.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2a.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2b.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2c.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2d.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2e.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2f.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2g.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2h.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2i.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2j.qnpn13g2[ic]
 
 .control
 
@@ -23,7 +42,27 @@ foreach case 0 1 2
     reset
   end
   tran 0.1n 100n
-  let gm = 1e3*(@q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2d.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2e.qnpn13g2[ic])
+  let gm = 0
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1a.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1b.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1c.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1d.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1e.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1f.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1g.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1h.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1i.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1j.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2a.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2b.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2c.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2d.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2e.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2f.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2g.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2h.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2i.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2j.qnpn13g2[ic]
   meas tran gm_case{$case}_ma avg gm from=80n to=100n
 end
 .endc

@@ -23,7 +23,8 @@ XCTB tbias gnd cap_cmim w=20u l=20u
 
 * LO buffer base level
 XMN2 vblo iref gnd gnd sg13_hv_nmos w=50u l=1u ng=5  $ 0.5 mA
-XRVB vcc vblo gnd rsil w=0.5u l=98.7u  $ 0.7 V drop at 0.5 mA
+XRVB1 vcc vb1 gnd rsil w=1u l=98.4u  $ two halves of 1.37 kohm, 0.7 V drop at 0.5 mA, 1 um for the contacts
+XRVB2 vb1 vblo gnd rsil w=1u l=98.4u
 XCVB vblo vcc cap_cmim w=30u l=30u
 
 * gm replica, base current doubled by MODE
@@ -32,12 +33,19 @@ XMN4 pd2s iref gnd gnd sg13_hv_nmos w=10u l=1u ng=1
 XMN5 pd2 mode pd2s gnd sg13_hv_nmos w=10u l=0.45u ng=1
 XMP5 pd2 pd2 vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 XMP6 vbgm pd2 vcc vcc sg13_hv_pmos w=100u l=1u ng=10  $ 0.5 mA low power, 1 mA high linearity
-XQREP vbgm vbgm erep gnd npn13G2 Nx=1  $ one tenth of a gm side, 8 and 16 mA/um2 by mode (device tables)
-XRER1 erep xr gnd rsil w=0.6u l=1.29u  $ 30 ohm, 10 x RE
-XRCMR xr gnd gnd rsil w=0.5u l=15.86u  $ 240 ohm, 20 x the shared resistor
-XRHLR xr xrs gnd rsil w=0.5u l=13u  $ 200 ohm
+XQREP vbgm vbgm erep gnd npn13G2 Nx=1  $ one of the twenty gm devices, 8 and 16 mA/um2 by mode (device tables)
+XRER1 erep xr gnd rsil w=2u l=7.32u  $ 30 ohm, one gm device's emitter resistor
+XRCMR xr gnd gnd rsil w=2u l=67.45u  $ 239 ohm, 20 x the shared resistor
+XRHLR xr xrs gnd rsil w=1u l=28.2u  $ 205 ohm, 20 x the high-linearity leg
 XMSWR xrs mode gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1  $ 1/20 of the gm mode switch
 XRBG vbgm gnd gnd rhigh w=0.5u l=18u  $ 50 kohm, pulls the gm bases down without IREF
 XCBG vbgm gnd cap_cmim w=30u l=30u
+
+* without IREF, hold the bases under high collectors low (resistor-terminated, not open base)
+XMPU nref gnd vcc vcc sg13_hv_pmos w=1u l=10u ng=1  $ a few uA pull-up
+XMND nref iref gnd gnd sg13_hv_nmos w=10u l=1u ng=1  $ sinks up to 100 uA once IREF flows
+XMS1 vbgm nref gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1  $ gm bases, through the IF network's 50 ohm
+XMS2 tbias nref gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1  $ LO buffer tail bases
+XMS3 qa nref gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1  $ PTAT device base
 
 .ends bias

@@ -7,13 +7,13 @@ XQ1 qbn lip t gnd npn13G2 Nx=4  $ 12 mA/um2 at 3 mA, 24 mA/um2 switched, fT 284 
 XQ2 qbp lin t gnd npn13G2 Nx=4
 
 * loads set the quad base level
-XRL1 vcc qbn gnd rsil w=2u l=31u  $ 113 ohm, 0.34 V drop at 3 mA
-XRL2 vcc qbp gnd rsil w=2u l=31u
+XRL1 vcc qbn gnd rsil w=5u l=79.4u  $ 113 ohm, 0.34 V drop at 3 mA, 5 um for the contacts at up to 3.6 mA
+XRL2 vcc qbp gnd rsil w=5u l=79.4u
 XRSH qbp qbn gnd rsil w=2u l=70u  $ 250 ohm, DC neutral, sets the quad drive
 
 * PTAT tail
 XQT1 t tbias et gnd npn13G2 Nx=10  $ 20 units at the 4.8 mA/um2 of the reference (device tables)
 XQT2 t tbias et gnd npn13G2 Nx=10
-XRET et gnd gnd rsil w=8u l=17.8u  $ 16.7 ohm, 20 x below the reference emitter resistor
+XRET et gnd gnd rsil w=10u l=22.57u  $ 16.7 ohm, 20 x below the reference emitter resistor, 10 um for 7 mA
 
 .ends lo_buffer

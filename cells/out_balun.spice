@@ -10,7 +10,7 @@ RPB pb outn 0.96
 
 * The centre-tap feed drops the quad collectors by 0.1 V in high-linearity
 * mode, which keeps quad V_CE below 1.6 V at 3 dB past compression.
-XRCT vcc ct gnd rsil w=20u l=13u  $ 5 ohm, 21 mA high linearity, 11 mA low power
+XRCT vcc ct gnd rsil w=30u l=20.15u  $ 5 ohm, 21 mA high linearity, 11 mA low power: 30 um for the contacts
 XCCT ct gnd cap_cmim w=40u l=40u  $ 2.4 pF
 
 * secondary, 1:1

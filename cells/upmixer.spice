@@ -14,4 +14,14 @@ Xtank qbp qbn lo_tank
 Xbalun outp outn vcc rfout gnd out_balun
 Xcore vcc gnd iref mode bgp bgn vbgm lip lin vblo qbp qbn outp outn upmixer_core
 
+* estimated loads of the wires from the core's edge to the lumped networks
+Xw3 qbp gnd cparasitic c=6f
+Xw4 qbn gnd cparasitic c=6f
+Xw5 outp gnd cparasitic c=6f
+Xw6 outn gnd cparasitic c=6f
+Xw7 bgp gnd cparasitic c=10f
+Xw8 bgn gnd cparasitic c=10f
+Xw9 lip gnd cparasitic c=5f
+Xw10 lin gnd cparasitic c=5f
+
 .ends upmixer

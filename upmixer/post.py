@@ -24,12 +24,12 @@ GRID = 50e6
 BAND = (0.1e9, 1.25e9)
 REJECT = (2.5e9, 3.75e9)
 
-# collector and emitter columns of every npn13G2; the five devices of a gm side,
+# collector and emitter columns of every npn13G2; the four devices of a quad switch,
 # and the two tail devices, share their nodes
 CORE = "xdut.xcore"
-NODES = {
-    "gm.q1": (f"{CORE}.gcp", f"{CORE}.xgm.ep"),
-    "gm.q2": (f"{CORE}.gcn", f"{CORE}.xgm.en"),
+NODES = {f"gm.q{side}{letter}": (f"{CORE}.{collector}", f"{CORE}.xgm.e{side}{letter}")
+         for side, collector in ((1, "gcp"), (2, "gcn")) for letter in "abcdefghij"}
+NODES |= {
     "quad.q1": ("xdut.outp", f"{CORE}.gcp"),
     "quad.q2": ("xdut.outn", f"{CORE}.gcp"),
     "quad.q3": ("xdut.outn", f"{CORE}.gcn"),

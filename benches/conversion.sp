@@ -1,5 +1,6 @@
 * conversion: 1.25 GHz IF to the 91.25 GHz upper sideband, both modes
 
+.include ../cells/upmixer_core.spice
 .include fixture.spice
 .param vdd=2.4 pif=-30
 .param aif={sqrt(800*1e-3*pow(10, pif/10))}

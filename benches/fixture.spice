@@ -8,7 +8,7 @@
 * supply, ramped from zero in the power-up bench, and reference
 VCC vcc 0 PWL(0 {vdd*(1-ramp)} 100n {vdd})
 IREF 0 iref {iref_amps}
-VMODE modes 0 {mode_high*vdd}
+VMODE modes 0 PWL(0 {mode_high*vdd*(1-ramp)} 100n {mode_high*vdd})
 RMODE modes mode 1k
 
 * ground-referenced 100 ohm LO source, EMF per side for plo available

@@ -1,5 +1,6 @@
 * if_response: conversion gain against IF on a 50 MHz grid, both modes
 
+.include ../cells/upmixer_core.spice
 .include fixture.spice
 .param vdd=2.4 ptone=-40 band=1
 .param atone={sqrt(800*1e-3*pow(10, ptone/10))}

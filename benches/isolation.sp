@@ -1,5 +1,6 @@
 * isolation: LO leakage to RFOUT with the IF source present and silent
 
+.include ../cells/upmixer_core.spice
 .include fixture.spice
 .param vdd=2.4
 

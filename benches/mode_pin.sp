@@ -1,12 +1,13 @@
 * mode_pin: gm current with MODE at 0 V, open and VCC
 
+.include ../cells/upmixer_core.spice
 .include fixture.spice
 .param vdd=2.4 plo=-300
 
 * silent IF source
 VIF ifa ifb 0
 
-* the twenty gm devices, saved by card because reset drops a control-section save
+* the forty gm devices, saved by card because reset drops a control-section save
 .save @q.xdut.xcore.xgm.xq1a.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic]
@@ -17,6 +18,16 @@ VIF ifa ifb 0
 + @q.xdut.xcore.xgm.xq1h.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq1i.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq1j.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1k.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1l.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1m.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1n.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1o.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1p.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1q.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1r.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1s.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq1t.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq2a.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq2b.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq2c.qnpn13g2[ic]
@@ -27,6 +38,16 @@ VIF ifa ifb 0
 + @q.xdut.xcore.xgm.xq2h.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq2i.qnpn13g2[ic]
 + @q.xdut.xcore.xgm.xq2j.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2k.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2l.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2m.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2n.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2o.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2p.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2q.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2r.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2s.qnpn13g2[ic]
++ @q.xdut.xcore.xgm.xq2t.qnpn13g2[ic]
 
 .control
 
@@ -53,6 +74,16 @@ foreach case 0 1 2
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1h.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1i.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1j.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1k.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1l.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1m.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1n.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1o.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1p.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1q.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1r.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1s.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq1t.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2a.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2b.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2c.qnpn13g2[ic]
@@ -63,6 +94,16 @@ foreach case 0 1 2
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2h.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2i.qnpn13g2[ic]
   let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2j.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2k.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2l.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2m.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2n.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2o.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2p.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2q.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2r.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2s.qnpn13g2[ic]
+  let gm = gm + 1e3*@q.xdut.xcore.xgm.xq2t.qnpn13g2[ic]
   meas tran gm_case{$case}_ma avg gm from=80n to=100n
 end
 .endc

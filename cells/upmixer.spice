@@ -1,6 +1,5 @@
 * Up-conversion mixer
 
-.include upmixer_core.spice
 .include if_network.spice
 .include lo_network.spice
 .include lo_tank.spice

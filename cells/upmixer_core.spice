@@ -9,7 +9,7 @@
 
 Xgm gcp gcn bgp bgn mode iref gnd gm_pair
 Xquad outp outn qbp qbn gcp gcn gnd quad
-Xbuffer qbp qbn lip lin tbias vcc gnd lo_buffer
+Xbuffer qbp qbn lip lin tbias iref vcc gnd lo_buffer
 Xbias iref mode vbgm vblo tbias vcc gnd bias
 
 .ends upmixer_core

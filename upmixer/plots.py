@@ -28,7 +28,7 @@ def compression_curves(folder):
     curves = {}
     for number, mode in post.MODES.items():
         points = []
-        for path in folder.glob(f"compression_mode{number}_*.txt"):
+        for path in folder.glob(f"*/compression_mode{number}_*.txt"):
             columns = measure.read_waveforms(path)
             points.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.WINDOW), post.output_dbm(columns, post.RF_FREQ, post.WINDOW)))
         if len(points) < 5:

@@ -24,29 +24,57 @@ GRID = 50e6
 BAND = (0.1e9, 1.25e9)
 REJECT = (2.5e9, 3.75e9)
 
-# collector and emitter columns of every npn13G2; the four devices of a quad switch,
-# and the two tail devices, share their nodes
-CORE = "xdut.xcore"
-NODES = {f"gm.q{side}{letter}": (f"{CORE}.{collector}", f"{CORE}.xgm.e{side}{letter}")
-         for side, collector in ((1, "gcp"), (2, "gcn")) for letter in "abcdefghij"}
-NODES |= {
-    "quad.q1": ("xdut.outp", f"{CORE}.gcp"),
-    "quad.q2": ("xdut.outn", f"{CORE}.gcp"),
-    "quad.q3": ("xdut.outn", f"{CORE}.gcn"),
-    "quad.q4": ("xdut.outp", f"{CORE}.gcn"),
-    "buffer.q1": ("xdut.qbn", f"{CORE}.xbuffer.t"),
-    "buffer.q2": ("xdut.qbp", f"{CORE}.xbuffer.t"),
-    "buffer.qt": (f"{CORE}.xbuffer.t", f"{CORE}.xbuffer.et"),
-    "bias.qa": (f"{CORE}.xbias.qa", "0"),
-    "bias.qb": (f"{CORE}.xbias.pt", f"{CORE}.xbias.eb"),
-    "bias.qr": (f"{CORE}.tbias", f"{CORE}.xbias.er"),
-    "bias.qrep": ("xdut.vbgm", f"{CORE}.xbias.erep"),
+# every npn13G2 as (instance, collector, emitter) in the core; nets on the core's ports
+# are probed outside it
+PORTS = {"outp", "outn", "qbp", "qbn", "vbgm"}
+DEVICES = {f"gm.q{side}{letter}": (f"xgm.xq{side}{letter}", collector, f"xgm.e{side}{letter}")
+           for side, collector in ((1, "gcp"), (2, "gcn")) for letter in "abcdefghijklmnopqrst"}
+DEVICES |= {f"quad.q{switch}{letter}": (f"xquad.xq{switch}{letter}", collector, emitter)
+            for switch, collector, emitter in ((1, "outp", "gcp"), (2, "outn", "gcp"), (3, "outn", "gcn"), (4, "outp", "gcn"))
+            for letter in "abcd"}
+DEVICES |= {
+    "buffer.q1": ("xbuffer.xq1", "qbn", "xbuffer.t"),
+    "buffer.q2": ("xbuffer.xq2", "qbp", "xbuffer.t"),
+    "buffer.qt1": ("xbuffer.xqt1", "xbuffer.t", "xbuffer.et"),
+    "buffer.qt2": ("xbuffer.xqt2", "xbuffer.t", "xbuffer.et"),
+    "bias.qa": ("xbias.xqa", "xbias.qa", "0"),
+    "bias.qb": ("xbias.xqb", "xbias.cb", "xbias.eb"),
+    "bias.qr": ("xbias.xqr", "tbias", "xbias.er"),
+    "bias.qrep": ("xbias.xqrep", "vbgm", "xbias.erep"),
 }
-TRANSISTORS = {name: tuple(node if node == "0" else f"v({node})" for node in pair) for name, pair in NODES.items()}
+
+
+def voltage(net):
+    if net == "0":
+        return net
+    if net in PORTS:
+        return f"v(xdut.{net})"
+    return f"v(xdut.xcore.{net})"
+
+
+def collector_current(instance):
+    return f"@q.xdut.xcore.{instance}.qnpn13g2[ic]"
+
+
+TRANSISTORS = {name: (voltage(collector), voltage(emitter)) for name, (_, collector, emitter) in DEVICES.items()}
+
+
+def probe_nodes():
+    """Every collector and emitter column, once."""
+    return sorted({column for pair in TRANSISTORS.values() for column in pair if column != "0"})
+
+
+def probe_currents():
+    return [collector_current(instance) for instance, _, _ in DEVICES.values()]
+
+
 MODES = {0: "lp", 1: "hl"}
 
 # after the 100 ns supply ramp, before the late reference at 1.1 us
 POWERUP_SETTLED = (0.3e-6, 1.0e-6)
+POWERUP_FINAL = 0.2e-6
+POWERUP_CASES = ("present", "absent", "late")
+VCE_LIMIT = 1.6
 
 
 def report(name, value):
@@ -156,7 +184,7 @@ def compression(folder):
     for number, mode in MODES.items():
 
         # read the drive steps in order
-        paths = list(folder.glob(f"compression_mode{number}_*.txt"))
+        paths = list(folder.glob(f"*/compression_mode{number}_*.txt"))
         if len(paths) < 5:
             raise measure.MeasureError(f"{mode}: only {len(paths)} drive steps in {folder}")
         steps = []
@@ -211,17 +239,40 @@ def read_with_ground(path):
 
 def powerup(folder):
     figures = {}
-    for case, name in enumerate(("present", "absent", "late")):
-        columns = read_with_ground(folder / f"powerup_case{case}.txt")
-        time = columns["time"]
-        for device, (collector, emitter) in TRANSISTORS.items():
-            vce = columns[collector] - columns[emitter]
-            print(f"{name}: {device:10s} V_CE max {vce.max():.3f} V at {time[vce.argmax()] * 1e9:.0f} ns")
-        figures[f"vce_powerup_{name}_v"] = largest(device_vce(columns))[0]
+    for number, mode in MODES.items():
+        runs = {name: read_with_ground(folder / f"mode{number}" / f"powerup_case{case}.txt") for case, name in enumerate(POWERUP_CASES)}
 
-        # supply current once the ramp has settled, before a late IREF arrives
-        settled = (time >= POWERUP_SETTLED[0]) & (time <= POWERUP_SETTLED[1])
-        figures[f"idd_powerup_{name}_ua"] = 1e6 * np.abs(columns["i(vcc)"][settled]).max()
+        # operating currents once IREF and the supply have settled
+        present = runs["present"]
+        final = present["time"] >= present["time"][-1] - POWERUP_FINAL
+        operating = {name: present[collector_current(instance)][final].mean() for name, (instance, _, _) in DEVICES.items()}
+
+        for case, columns in runs.items():
+            time = columns["time"]
+
+            # current carried above the V_CE limit, as a share of the operating current
+            stress = {}
+            for name, (collector, emitter) in TRANSISTORS.items():
+                vce = columns[collector] - columns[emitter]
+                current = columns[collector_current(DEVICES[name][0])]
+                high = vce > VCE_LIMIT
+                stress[name] = 100 * max(current[high].max(), 0.0) / operating[name] if high.any() else 0.0
+                peak = vce.argmax()
+                print(f"{mode} {case}: {name:12s} V_CE max {vce[peak]:.3f} V at {time[peak] * 1e9:5.0f} ns with {current[peak] * 1e6:9.3f} uA, "
+                      f"{stress[name]:.3g} % of {operating[name] * 1e3:.3f} mA above {VCE_LIMIT} V")
+            worst = max(stress, key=stress.get)
+            print(f"{mode} {case}: largest current above {VCE_LIMIT} V is {stress[worst]:.3g} % ({worst})")
+            figures[f"stress_{case}_{mode}_pct"] = stress[worst]
+            figures[f"vce_powerup_{case}_{mode}_v"] = largest(device_vce(columns))[0]
+
+            # supply current once the ramp has settled, before a late IREF arrives
+            settled = (time >= POWERUP_SETTLED[0]) & (time <= POWERUP_SETTLED[1])
+            figures[f"idd_powerup_{case}_{mode}_ua"] = 1e6 * np.abs(columns["i(vcc)"][settled]).max()
+
+    # worse mode
+    for case in POWERUP_CASES:
+        for prefix, unit in (("stress", "pct"), ("vce_powerup", "v"), ("idd_powerup", "ua")):
+            figures[f"{prefix}_{case}_{unit}"] = max(figures[f"{prefix}_{case}_{mode}_{unit}"] for mode in MODES.values())
     for name, value in figures.items():
         report(name, value)
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/upmixer.toml
 CORNER ?= tt
 
-.PHONY: deps conversion test pytest rebuilt signoff tables bench layout crossings clean
+.PHONY: deps conversion test pytest rebuilt signoff tables bench layout layout-plot crossings clean
 
 # install the Python packages the project imports
 deps:
@@ -35,6 +35,10 @@ signoff:
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/draw_core.py
+
+# the layout picture in doc/plots
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # block benches at the crossings of the corner ranges, outside CI
 crossings: deps layout

@@ -11,15 +11,15 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the conversion bench at one corner
-conversion: deps
+conversion: deps layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
 # any bench at one corner, as in make bench BENCH=compression
-bench: deps
+bench: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # tests, then the whole sign-off on freshly built views
-test: deps pytest rebuilt signoff
+test: deps pytest rebuilt layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,8 +28,11 @@ pytest:
 rebuilt:
 	$(PYTHON) -m upmixer.tables --out build/rebuilt/tables
 
+# every configuration, the second one even when the first fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIG) signoff/core.toml; do signoff run $$config || status=1; done; \
+	exit $$status
 
 # the drawn core, with the klayout module of the machine's Python
 layout:

@@ -9,7 +9,7 @@
 VIF ifa ifb SIN(0 {aif} 1.25G)
 
 * a control-section save is lost at reset, so the vectors are saved by card
-.save v(rfout) v(ifa) v(ifb) v(vcc) v(xdut.qbp) v(xdut.qbn) i(vcc) @q.xdut.xcore.xbuffer.xqt1.qnpn13g2[ic] @q.xdut.xcore.xbuffer.xqt2.qnpn13g2[ic]
+.save v(rfout) v(ifa) v(ifb) v(vcc) v(xdut.qbp) v(xdut.qbn) i(vcc) @q.xdut.xcore.xbuffer_xq1.qnpn13g2[ic] @q.xdut.xcore.xbuffer_xq2.qnpn13g2[ic]
 
 .control
 set wr_singlescale
@@ -21,7 +21,7 @@ foreach mode 0 1
   reset
   tran 0.25p 4n 0 0.25p
   set name = conversion_mode{$mode}.txt
-  wrdata $name v(rfout) v(ifa) v(ifb) v(vcc) v(xdut.qbp) v(xdut.qbn) i(vcc) @q.xdut.xcore.xbuffer.xqt1.qnpn13g2[ic] @q.xdut.xcore.xbuffer.xqt2.qnpn13g2[ic]
+  wrdata $name v(rfout) v(ifa) v(ifb) v(vcc) v(xdut.qbp) v(xdut.qbn) i(vcc) @q.xdut.xcore.xbuffer_xq1.qnpn13g2[ic] @q.xdut.xcore.xbuffer_xq2.qnpn13g2[ic]
   destroy all
 end
 .endc

@@ -34,7 +34,7 @@ XMN3 pd2 iref gnd gnd sg13_hv_nmos w=10u l=1u ng=1
 XMN4 pd2s iref gnd gnd sg13_hv_nmos w=10u l=1u ng=1
 XMN5 pd2 mode pd2s gnd sg13_hv_nmos w=10u l=0.45u ng=1
 XMP5 pd2 pd2 vcc vcc sg13_hv_pmos w=20u l=1u ng=2
-XMP6 vbgm pd2 vcc vcc sg13_hv_pmos w=60u l=1u ng=6  $ 0.3 mA low power, 0.6 mA high linearity
+XMP6 vbgm pd2 vcc vcc sg13_hv_pmos w=55u l=1u ng=5  $ 0.275 mA, of which the pair's base current takes a tenth
 XQREP vbgm vbgm erep gnd npn13G2 Nx=1  $ one of the forty gm devices, 4 and 8 mA/um2 by mode (device tables)
 XRER1 erep xr gnd rsil w=1u l=7.36u  $ 60 ohm, one gm device's emitter resistor
 XRCMR xr gnd gnd rsil w=1u l=67.8u  $ 479 ohm, 40 x the shared resistor

@@ -3,7 +3,7 @@
 .subckt lo_tank p n
 
 * shunt inductor, Q 15 at 90 GHz
-LT p m 60p
-RT m n 2.26
+LT p m 40p
+RT m n 1.51
 
 .ends lo_tank

@@ -21,7 +21,7 @@ KPA LPA LS 0.7
 KPB LPB LS 0.7
 
 * tuning
-XCP outp outn cap_cmim w=4.6u l=4.6u  $ 32 fF, tuned with the quad collectors for the best match at 91.25 GHz
+XCP outp outn cap_cmim w=3.5u l=3.5u  $ 18 fF, tuned with the drawn quad collectors for the most gain at 91.25 GHz
 XCS rfout gnd cap_cmim w=4u l=4u  $ 24 fF
 
 .ends out_balun

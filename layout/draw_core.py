@@ -89,6 +89,31 @@ def stack(cell, bottom, top, x1, y1, x2, y2):
         via_array(cell, lower, x1, y1, x2, y2)
 
 
+def tap(cell, x, y, bottom, top, upright=False):
+    """A 6 mA via stack from a lower metal up to a top metal at (x, y), each pad only as large as its vias
+    need: fifteen vias a level to Metal5, six TopVia1 and one TopVia2. An upright one stands its TopVia1
+    in a column, so that its TopMetal1 is no wider than a trunk."""
+    stack(cell, bottom, "M5", x - 1.1, y - 0.77, x + 1.1, y + 0.77)
+    a, b = (1.05, 1.47) if upright else (1.47, 1.05)
+    rect(cell, "M5", x - a + 0.22, y - b + 0.32, x + a - 0.22, y + b - 0.32)
+    rect(cell, "TM1", x - a, y - b, x + a, y + b)
+    via_array(cell, "M5", x - a, y - b, x + a, y + b)
+    if top == "TM2":
+        stack(cell, "TM1", "TM2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+
+def diagonal(cell, metal, x0, y0, x1, y1):
+    """A 45 degree run between two verticals, from (x0, y0) down to (x1, y1), every vertex on the grid.
+    Across the run it is 2.0 um wide on TopMetal2 and 1.7 um on TopMetal1."""
+    assert abs(abs(x1 - x0) - (y0 - y1)) < 1e-6, "the run must fall at 45 degrees"
+    c, h = (1.415, 1.0) if metal == "TM2" else (1.2, 1.05)
+    s = 1 if x1 > x0 else -1
+    points = [(x0 - s * h, y0 + h - c), (x0 - s * h, y0 + 0.5), (x0 + s * h, y0 + 0.5), (x0 + s * h, y0 + c - h),
+              (x1 + s * h, y1 + c - h), (x1 + s * h, y1 - 0.5), (x1 - s * h, y1 - 0.5), (x1 - s * h, y1 + h - c)]
+    polygon = db.DPolygon([db.DPoint(snap(px), snap(py)) for px, py in points])
+    cell.shapes(layout.layer(*LAYERS[metal])).insert(polygon)
+
+
 def device(kind):
     if kind not in devices:
         name, params = SIZES[kind]
@@ -110,11 +135,62 @@ def at(x, y, flip, u1, v1, u2, v2):
     return x + u1, min(y + sign * v1, y + sign * v2), x + u2, max(y + sign * v1, y + sign * v2)
 
 
+def turned(transform, u1, v1, u2, v2):
+    """A box in a placed device's own frame, turned into the cell's: left, bottom, right, top."""
+    box = transform * db.DBox(u1, v1, u2, v2)
+    return box.left, box.bottom, box.right, box.top
+
+
 def rsil_heads(kind, transform):
     """The Metal1 heads of a placed rsil: the near one at its origin, then the far one."""
     width, length = SIZES[kind][1]["w"], SIZES[kind][1]["l"]
     heads = (db.DBox(0.02, -0.33, width - 0.02, -0.07), db.DBox(0.02, length + 0.07, width - 0.02, length + 0.33))
     return [transform * head for head in heads]
+
+
+def sink(kind, name):
+    """A keep-alive nMOS: gates on a poly bar under the fingers, drains joined by a Metal2 bar above them
+    and sources down to a Metal2 bus over a substrate tie."""
+    cell = layout.create_cell(name)
+    params = SIZES[kind][1]
+    fingers, length = params["ng"], params["l"]
+    finger = params["w"] / fingers
+    pitch = length + 0.38
+    place(cell, kind, 0, 0)
+    strips = [0.15 + n * pitch for n in range(fingers + 1)]
+
+    # join the gates under the fingers
+    left, right = 0.34, 0.34 + length + (fingers - 1) * pitch
+    rect(cell, "GatPoly", left, -0.62, right, -0.18)
+    count = int((right - left - 0.14 + 0.18) // 0.34)
+    start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+    for n in range(count):
+        rect(cell, "Cont", start + n * 0.34, -0.48, start + n * 0.34 + 0.16, -0.32)
+    bar = rect(cell, "M1", -1.6, -0.52, start + count * 0.34 - 0.13, -0.28)
+    gate = rect(cell, "M1", -1.6, -0.7, -0.6, -0.1)
+
+    # join the drains above the fingers, clear of the gates
+    # The kit's 0.16 um strips carry an inner strip's 0.2 mA (0.36 mA below 0.36 um, Process Specification
+    # section 2.15), so they stay as drawn.
+    for x in strips[1::2]:
+        rect(cell, "M1", x - 0.08, finger, x + 0.08, finger + 0.6)
+        rect(cell, "M1", x - 0.15, finger + 0.6, x + 0.15, finger + 1.6)
+        via_array(cell, "M1", x - 0.15, finger + 0.6, x + 0.15, finger + 1.6)
+    drain = rect(cell, "M2", strips[1] - 0.3, finger + 0.6, strips[-1] + 0.3, finger + 1.6)
+
+    # take the sources past the gate bar to a bus under it
+    for x in strips[0::2]:
+        rect(cell, "M1", x - 0.15, 0, x + 0.15, finger)
+        via_array(cell, "M1", x - 0.15, 0.3, x + 0.15, 1.3)
+        rect(cell, "M2", x - 0.3, -2.4, x + 0.3, 1.3)
+    source = rect(cell, "M2", strips[0] - 0.3, -3.4, strips[-1] + 0.3, -2.4)
+
+    # tie the substrate under the source bus
+    for x in range(0, int(strips[-1]) + 1, 2):
+        place(cell, "tie", x, -4.6)
+        via_array(cell, "M1", x + 0.08, -4.52, x + 0.92, -3.68)
+    rect(cell, "M2", strips[0] - 0.3, -4.52, strips[-1] + 0.3, -3.4)
+    return cell, {"gate": gate, "bar": bar, "source": source, "drain": drain}
 
 
 def wired_mos(kind, bus):
@@ -158,158 +234,30 @@ def wired_mos(kind, bus):
     return cell, {"gate": gate, "source": source, "drain": drain}
 
 
-# gm pair in a 2-D common centroid of two modules, each a flipped row above its collector channel and a row below
-GM_ROWS = ["1A 2A 1B 2B 1C 2C 1D 2D 1E 2E".split(),
-           "2F 1F 2G 1G 2H 1H 2I 1I 2J 1J".split(),
-           "1K 2K 1L 2L 1M 2M 1N 2N 1O 2O".split(),
-           "2P 1P 2Q 1Q 2R 1R 2S 1S 2T 1T".split()]
-GM_PITCH = 7.05
-GM_ROW = 5.4
-
-
-def gm_pair():
-    cell = layout.create_cell("gm_pair")
-    emitters = []
-    left, right = -3.35, (len(GM_ROWS[0]) - 1) * GM_PITCH + 3.35
-    keep_x = right + 14.6
-    width, length = SIZES["gm_emitter"][1]["w"], SIZES["gm_emitter"][1]["l"]
-    half = width / 2 - 0.02
-    start, end = -6.6, -6.6 - length
-    bus = GM_ROW - end + 5.6
-    pitch = 2 * bus - 5.5
-    modules = [0.0, -pitch]
-
-    # lay the collector channels, gcp above each axis and gcn below
-    # Each track carries its own module's ten devices, 5 mA, on 3 um.
-    channels = [{"1": rect(cell, "M3", left, y + 0.5, keep_x - 1.5 if y == 0 else right, y + 3.5),
-                 "2": rect(cell, "M3", left, y - 3.5, keep_x - 1.5 if y == 0 else right, y - 0.5)} for y in modules]
-
-    # lay the base tracks, each net once outside and once inside
-    bases = []
-    inner, outer = GM_ROW + 2.6, GM_ROW + 4.0
-    for y in modules:
-        bases.append({"1": rect(cell, "M3", left - 6.2, y + outer, right + 6.2, y + outer + 1),
-                      "2": rect(cell, "M3", left - 6.2, y + inner, right + 6.2, y + inner + 1)})
-        bases.append({"1": rect(cell, "M3", left - 6.2, y - inner - 1, right + 6.2, y - inner),
-                      "2": rect(cell, "M3", left - 6.2, y - outer - 1, right + 6.2, y - outer)})
-
-    # lay the x buses, 5.5 um for the shared one's 10 mA
-    shared = [rect(cell, "M3", left - 4.7, y - 5.5, right + 4.7, y) for y in (bus, -bus + 5.5, -pitch - bus + 5.5)]
-
-    for row, names in enumerate(GM_ROWS):
-        flip = row % 2 == 0
-        channel = channels[row // 2]
-        y = modules[row // 2] + (GM_ROW if flip else -GM_ROW)
-        sign = -1 if flip else 1
-        for column, name in enumerate(names):
-            x = column * GM_PITCH
-            side = name[0]
-            place(cell, "gm", x, y, flip)
-
-            # drop the collector into its track, each row on its own side of the column
-            rect(cell, "M1", *at(x, y, flip, -1.9, 1.01, 1.9, 2.6))
-            u1, u2 = (-1.9, -0.7) if flip else (0.7, 1.9)
-            via_array(cell, "M1", *at(x, y, flip, u1, 1.06, u2, 2.6))
-            track = channel[side]
-            rect(cell, "M2", x + u1, y + sign * 1.06, x + u2, track.bottom if flip else track.top)
-            via_array(cell, "M2", x + u1, track.bottom, x + u2, track.top)
-
-            # take the base to its track
-            rect(cell, "M1", *at(x, y, flip, 0.7, -2.2, 2.3, -1.02))
-            via_array(cell, "M1", *at(x, y, flip, 0.75, -2.2, 2.3, -1.3))
-            track = bases[row][side]
-            rect(cell, "M2", x + 0.75, y - sign * 1.3, x + 2.3, track.top if flip else track.bottom)
-            via_array(cell, "M2", x + 0.75, track.bottom, x + 2.3, track.top)
-
-            # strap the emitter to its own resistor
-            place(cell, "gm_emitter", x - width / 2, y + sign * start, not flip)
-            stack(cell, "M1", "M2", *at(x, y, flip, -half, start + 0.07, half, start + 1.0))
-            rect(cell, "M2", *at(x, y, flip, -0.5, start + 1.0, 0.5, 0))
-            stack(cell, "M1", "M3", *at(x, y, flip, -half, end - 0.9, half, end - 0.07))
-            emitters.append(("M2", f"e{side}{name[1].lower()}", x, y - sign * 3))
-
-    # join the x buses at both ends
-    # The spines bring the upper three rows' 15 mA down to the shared resistors, so each is 4 um wide.
-    for x1 in (left - 4.7, right + 0.7):
-        rect(cell, "M4", x1, shared[-1].bottom, x1 + 4, bus)
-        for piece in shared:
-            stack(cell, "M3", "M4", x1, piece.bottom, x1 + 4, piece.top)
-
-    # run the base spines, bgp at the left end and bgn at the right
-    low = shared[-1].bottom - 41.0
-    spines = {"1": rect(cell, "M4", left - 6.2, low, left - 5.2, outer + 1), "2": rect(cell, "M4", right + 5.2, low, right + 6.2, outer + 1)}
-    for side, spine in spines.items():
-        for tracks in bases:
-            stack(cell, "M3", "M4", spine.left, tracks[side].bottom, spine.right, tracks[side].top)
-
-    # lay the ground bus and its spine at the right end
-    ground = rect(cell, "M2", left - 4.7, low + 0.5, keep_x + 5.0, low + 4.5)
-    rect(cell, "M4", keep_x + 3.0, ground.bottom, keep_x + 5.0, 14.7)
-    stack(cell, "M2", "M4", keep_x + 3.0, ground.bottom, keep_x + 5.0, ground.top)
-
-    # place the keep-alive sinks on the upper channel, mirrored about it with their gates outward
-    mos, pins = wired_mos("keep_alive", 1.0)
-    gates = []
-    for turn in (db.DTrans(2, False, db.DVector(keep_x, 12.7)), db.DTrans(2, True, db.DVector(keep_x, -12.7))):
-        cell.insert(db.DCellInstArray(mos.cell_index(), turn))
-        gate, source = turn * pins["gate"], turn * pins["source"]
-        stack(cell, "M1", "M4", gate.left, gate.bottom, gate.right, gate.top)
-        rect(cell, "M2", source.left, source.bottom, keep_x + 5.0, source.top)
-        stack(cell, "M2", "M4", keep_x + 3.0, source.bottom, keep_x + 5.0, source.top)
-        gates.append(gate)
-    reference = low + 6.0
-    rect(cell, "M4", gate.left, reference, gate.right, max(gate.top for gate in gates))
-    stack(cell, "M3", "M4", gate.left, reference, gate.right, reference + 1.0)
-    iref = rect(cell, "M3", left - 12.0, reference, gate.right, reference + 1.0)
-
-    # hang the shared resistor and the high-linearity leg from the lowest x bus
-    top = shared[-1].bottom
-    middle = (left + right) / 2
-    common_x = middle - 18
-    near, far = rsil_heads("common", place(cell, "common", common_x, top - 1.1 - SIZES["common"][1]["l"]))
-    stack(cell, "M1", "M3", far.left, far.bottom, far.right, top + 2.4)
-    stack(cell, "M1", "M2", near.left, ground.bottom + 0.5, near.right, near.top)
-
-    linear_x = middle + 6
-    near, far = rsil_heads("linear", place(cell, "linear", linear_x, top - 1.17 - SIZES["linear"][1]["l"]))
-    stack(cell, "M1", "M3", far.left, far.bottom, far.right, top + 2.4)
-    stack(cell, "M1", "M3", near.left, near.bottom - 0.9, near.right, near.top)
-
-    # hang the mode switch from the leg, with 4 um buses for 7.7 mA
-    mos, pins = wired_mos("switch", 4.0)
-    drain, gate = pins["drain"], pins["gate"]
-    switch_x, switch_y = linear_x + 6 - (drain.left + drain.right) / 2, near.bottom - 0.6 - drain.top
-    cell.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(db.DVector(switch_x, switch_y))))
-    stack(cell, "M1", "M3", switch_x + gate.left, switch_y + gate.bottom, switch_x + gate.right, switch_y + gate.top)
-    mode = rect(cell, "M3", left - 12.0, switch_y + gate.bottom, switch_x + gate.right, switch_y + gate.top)
-
-    ports = {"bgp": spines["1"], "bgn": spines["2"], "iref": iref, "mode": mode, "gnd": ground}
-    return cell, ports, channels, bus, emitters
-
-
-# quad, with the gcp pair (XQ1, XQ2) on the left and the gcn pair (XQ3, XQ4) mirrored on the right.
-# Row 0 is flipped above the output channel and row 1 lies below it.
-QUAD_PITCH = 8.9
+# quad, with the gcp pair (XQ1, XQ2) on the left half and the gcn pair (XQ3, XQ4) on the right.
+# Row 0 is flipped above the output channel and row 1 lies below it. Each half is a cross-quad of its
+# pair, so every output owns one run of the channel that zig-zags once across each half.
+QUAD_PITCH = 7.65
 QUAD_ROW = 6.5
 QUAD = {  # name: row, column, collector, base
     "XQ1A": (0, 0, "outp", "qbp"),
-    "XQ2A": (0, 1, "outn", "qbn"),
-    "XQ2B": (0, 2, "outn", "qbn"),
-    "XQ1B": (0, 3, "outp", "qbp"),
+    "XQ1B": (0, 1, "outp", "qbp"),
+    "XQ2A": (0, 2, "outn", "qbn"),
+    "XQ2B": (0, 3, "outn", "qbn"),
     "XQ3A": (0, 4, "outn", "qbp"),
-    "XQ4A": (0, 5, "outp", "qbn"),
-    "XQ4B": (0, 6, "outp", "qbn"),
-    "XQ3B": (0, 7, "outn", "qbp"),
+    "XQ3B": (0, 5, "outn", "qbp"),
+    "XQ4A": (0, 6, "outp", "qbn"),
+    "XQ4B": (0, 7, "outp", "qbn"),
     "XQ2C": (1, 0, "outn", "qbn"),
-    "XQ1C": (1, 1, "outp", "qbp"),
-    "XQ1D": (1, 2, "outp", "qbp"),
-    "XQ2D": (1, 3, "outn", "qbn"),
+    "XQ2D": (1, 1, "outn", "qbn"),
+    "XQ1C": (1, 2, "outp", "qbp"),
+    "XQ1D": (1, 3, "outp", "qbp"),
     "XQ4C": (1, 4, "outp", "qbn"),
-    "XQ3C": (1, 5, "outn", "qbp"),
-    "XQ3D": (1, 6, "outn", "qbp"),
-    "XQ4D": (1, 7, "outp", "qbn"),
+    "XQ4D": (1, 5, "outp", "qbn"),
+    "XQ3C": (1, 6, "outn", "qbp"),
+    "XQ3D": (1, 7, "outn", "qbp"),
 }
-# emitter straps, each onto the gcp or gcn bus of its own half row
+# emitter straps on Metal2, each toward the tap in the middle of its own half row
 QUAD_EMITTERS = {
     "XQ1A": "gcp",
     "XQ1B": "gcp",
@@ -328,222 +276,418 @@ QUAD_EMITTERS = {
     "XQ4C": "gcn",
     "XQ4D": "gcn",
 }
-LO_FEED = 18.5
+QUAD_EDGE = 3.5 * QUAD_PITCH + 4.275
+TAP_X = 2 * QUAD_PITCH
+RISER_X = 3.0
+CHANNEL_EDGE = 2.15
+# LO tracks of a row, 0.6 um each, outward from the base bar
+LO_INNER = (0.58, 1.18)
+LO_OUTER = (3.58, 4.18)
+# LO spines left of the quad: outer, middle and inner
+SPINES = ((-QUAD_EDGE - 10.0, -QUAD_EDGE - 8.0), (-QUAD_EDGE - 6.5, -QUAD_EDGE - 4.5), (-QUAD_EDGE - 3.0, -QUAD_EDGE - 1.0))
+PAIR_Y = 8.45
+PAIR_HUB = (PAIR_Y - 3.775, PAIR_Y - 1.775)
+
+
+def quad_x(column):
+    return (column - 3.5) * QUAD_PITCH
 
 
 def quad():
     cell = layout.create_cell("quad")
-    edge = 3.5 * QUAD_PITCH + 4.275
-    gap = 3.0
+    edge = QUAD_EDGE
 
-    def column_x(column):
-        return (column - 3.5) * QUAD_PITCH
+    def box(x, row, u1, v1, u2, v2):
+        """A box at a quad device, u across from its emitter centre and v out toward its collector."""
+        y, sign = (QUAD_ROW, -1) if row == 0 else (-QUAD_ROW, 1)
+        return x + u1, min(y + sign * v1, y + sign * v2), x + u2, max(y + sign * v1, y + sign * v2)
 
-    # lay the output channel in quarters, outp on top at the left and below at the right
-    # A quarter carries one switch, which takes half its pair's current on average, 6 mA on 3 um.
-    outputs = {("outp", -1): rect(cell, "M3", -edge, 0.75, -gap, 3.75), ("outn", -1): rect(cell, "M3", -edge, -3.75, -gap, -0.75),
-               ("outn", 1): rect(cell, "M3", gap, 0.75, edge, 3.75), ("outp", 1): rect(cell, "M3", gap, -3.75, edge, -0.75)}
+    # plan the output channel, a run of the collector nets of each row right under the collector bars
+    # An end run carries two switches, 3 mA on average, and a middle run four, 6 mA at its riser.
+    top = [next(v[2] for v in QUAD.values() if v[:2] == (0, c)) for c in range(8)]
+    bottom = [next(v[2] for v in QUAD.values() if v[:2] == (1, c)) for c in range(8)]
+    assert all(a != b for a, b in zip(top, bottom)), "each column must feed both outputs"
+    breaks = [c for c in range(1, 8) if top[c] != top[c - 1]]
+    assert len(breaks) == 2, "the channel plan needs an end run, a middle run and an end run in each row"
+    spans = [(0, breaks[0] - 1), (breaks[0], breaks[1] - 1), (breaks[1], 7)]
+    segments = {}
+    for row, nets in ((0, top), (1, bottom)):
+        for n, (first, last) in enumerate(spans):
+            x1 = -edge + 2.0 if first == 0 else quad_x(first) - 1.5
+            x2 = edge - 2.0 if last == 7 else quad_x(last) + 1.5
+            segments[row, n] = (nets[first], rect(cell, "M3", *box(x1, row, 0, CHANNEL_EDGE, x2 - x1, CHANNEL_EDGE + 1.5)))
+            if n == 1:
+                # widen the middle run toward its riser, 0.75 um for each switch's 1.5 mA beyond the first two
+                rect(cell, "M3", *box(quad_x(first), row, -0.9, CHANNEL_EDGE, quad_x(last) - quad_x(first) + 0.9,
+                                      CHANNEL_EDGE + 2.25))
+                rect(cell, "M3", *box(-RISER_X - 2.0, row, 0, CHANNEL_EDGE, 2 * RISER_X + 4.0, CHANNEL_EDGE + 3.0))
 
-    # lay the LO tracks, each net once outside and once inside
-    spine = {"qbp": (-edge - 3.1, -edge - 1.6), "qbn": (-edge - 5.6, -edge - 4.1)}
-    bases = [{"qbp": (11.5, 13.0), "qbn": (9.5, 11.0)}, {"qbp": (-11.0, -9.5), "qbn": (-13.0, -11.5)}]
-    bases = [{net: rect(cell, "M3", spine[net][0], y1, edge, y2) for net, (y1, y2) in row.items()} for row in bases]
+    # cross each end run over to the middle run of the other row
+    # The net leaving the upper row drops on Metal3 and the other one climbs over it on Metal4.
+    for n, boundary in ((0, quad_x(breaks[0]) - QUAD_PITCH / 2), (2, quad_x(breaks[1]) - QUAD_PITCH / 2)):
+        side = -1 if n == 0 else 1
+        for row in (0, 1):
+            assert segments[row, n][0] == segments[1 - row, 1][0], "an end run must meet the middle run below it"
+        high_end, low_end = segments[0, n][1], segments[1, n][1]
+        high_mid, low_mid = segments[0, 1][1], segments[1, 1][1]
+        # Set the drop toward the end run, clear of the emitter trunk over the boundary.
+        x1, x2 = (boundary - 2.0, boundary - 0.5) if side < 0 else (boundary + 0.5, boundary + 2.0)
+        rect(cell, "M3", x1, low_mid.bottom, x2, high_end.top)
+        if side < 0:
+            rect(cell, "M3", high_end.right, high_end.bottom, x2, high_end.top)
+            rect(cell, "M3", x1, low_mid.bottom, low_mid.left, low_mid.top)
+        else:
+            rect(cell, "M3", x1, high_end.bottom, high_end.left, high_end.top)
+            rect(cell, "M3", low_mid.right, low_mid.bottom, x2, low_mid.top)
+        inner = low_end.right if side < 0 else low_end.left
+        outer = high_mid.left if side < 0 else high_mid.right
+        xa, xb = (inner - 1.5, inner) if side < 0 else (inner, inner + 1.5)
+        xc, xd = (outer, outer + 1.5) if side < 0 else (outer - 1.5, outer)
+        stack(cell, "M3", "M4", xa, low_end.bottom, xb, low_end.top)
+        stack(cell, "M3", "M4", xc, high_mid.bottom, xd, high_mid.bottom + 1.5)
+        rect(cell, "M4", xa, -0.75, xb, low_end.bottom)
+        rect(cell, "M4", min(xa, xc), -0.75, max(xb, xd), 0.75)
+        rect(cell, "M4", xc, -0.75, xd, high_mid.bottom)
 
-    # lay the emitter buses on Metal4 over each half row
-    # The trunk splits a half row, so each side of it carries two devices' 6 mA on 3 um.
-    emitters = {}
-    for row in (0, 1):
-        y = QUAD_ROW if row == 0 else -QUAD_ROW
-        emitters[row, "gcp"] = rect(cell, "M4", column_x(0) - 1.85, y - 1.25, column_x(3) + 1.85, y + 1.75)
-        emitters[row, "gcn"] = rect(cell, "M4", column_x(4) - 1.85, y - 1.25, column_x(7) + 1.85, y + 1.75)
+    # lay the LO tracks: qbn inside in row 0 and qbp inside in row 1, each inner track the full row long for
+    # the shunt's head, each outer one just past its last device
+    lo = {}
+    for row, inner, outer in ((0, "qbn", "qbp"), (1, "qbp", "qbn")):
+        last = max(column for r, column, collector, base in QUAD.values() if r == row and base == outer)
+        for net, (v1, v2), x1, x2 in ((inner, LO_INNER, SPINES[2][0], quad_x(7) + 1.5),
+                                      (outer, LO_OUTER, SPINES[0][0], quad_x(last) + 0.7)):
+            lo[row, net] = rect(cell, "M3", *box(x1, row, 0, -1.02 - v1, x2 - x1, -1.02 - v2))
 
     for name, (row, column, collector, base) in QUAD.items():
+        x = quad_x(column)
         flip = row == 0
-        sign = -1 if flip else 1
-        x, y = column_x(column) - 0.925, QUAD_ROW * -sign
-        side = -1 if column < 4 else 1
-        place(cell, "quad", x, y, flip)
+        place(cell, "quad", x - 0.925, QUAD_ROW if flip else -QUAD_ROW, flip)
 
-        # drop the collector into its quarter, each row on its own side of the column
-        rect(cell, "M1", *at(x, y, flip, -1.9, 1.02, 3.75, 2.6))
-        u1, u2 = (-1.9, 0.35) if flip else (1.5, 3.75)
-        via_array(cell, "M1", *at(x, y, flip, u1, 1.07, u2, 2.6))
-        track = outputs[collector, side]
-        rect(cell, "M2", x + u1, y + sign * 1.07, x + u2, track.bottom if flip else track.top)
-        via_array(cell, "M2", max(x + u1, track.left), track.bottom, min(x + u2, track.right), track.top)
+        # drop the collector into its run
+        # 1.5 mA on average, four vias a level. The Metal2 pad stays 0.9 um clear of the emitter's.
+        net, track = segments[row, [i for i, (a, b) in enumerate(spans) if a <= column <= b][0]]
+        assert net == collector, f"{name} is not over its {collector} run"
+        rect(cell, "M1", *box(x, row, -0.85, 1.02, 0.85, 2.0))
+        stack(cell, "M1", "M2", *box(x, row, -0.85, 1.65, 0.85, 1.95))
+        rect(cell, "M2", *box(x, row, -0.85, 1.65, 0.85, CHANNEL_EDGE + 0.8))
+        via_array(cell, "M2", *box(x, row, -0.85, CHANNEL_EDGE, 0.85, CHANNEL_EDGE + 0.8))
 
         # take the base to its LO track
-        rect(cell, "M1", *at(x, y, flip, -0.975, -2.2, 2.825, -1.02))
-        via_array(cell, "M1", *at(x, y, flip, 0.4, -2.2, 1.45, -1.3))
-        track = bases[row][base]
-        rect(cell, "M2", x + 0.4, y - sign * 1.3, x + 1.45, track.top if flip else track.bottom)
-        via_array(cell, "M2", x + 0.4, track.bottom, x + 1.45, track.top)
+        track = lo[row, base]
+        rect(cell, "M1", *box(x, row, -0.5, -1.02, 0.5, -1.95))
+        x1, y1, x2, y2 = box(x, row, -0.5, -1.6, 0.5, -1.9)
+        via_array(cell, "M1", x1, y1, x2, y2)
+        rect(cell, "M2", x1, min(y1, track.bottom), x2, max(y2, track.top))
+        via_array(cell, "M2", x1, track.bottom, x2, track.top)
 
-    # strap each emitter up to its bus
+    # strap each emitter on Metal2 toward the tap of its half row, through the next emitter on the way
+    # A strap next to the tap carries two devices, 3 mA on average, on the 1.54 um of the kit's emitter pad,
+    # and an outer one 1.5 mA on 0.8 um.
+    taps = {}
+    for row in (0, 1):
+        y = QUAD_ROW if row == 0 else -QUAD_ROW
+        for net, side in (("gcp", -1), ("gcn", 1)):
+            taps[row, net] = (side * TAP_X, y)
     for name, net in QUAD_EMITTERS.items():
         row, column = QUAD[name][:2]
-        x, y = column_x(column) - 0.925, QUAD_ROW if row == 0 else -QUAD_ROW
-        bus = emitters[row, net]
-        assert bus.left <= x - 0.925 and x + 2.775 <= bus.right, f"{name} is not over its {net} bus"
-        stack(cell, "M2", "M4", *at(x, y, row == 0, -0.925, -0.785, 2.775, 0.77))
+        x, y = quad_x(column), QUAD_ROW if row == 0 else -QUAD_ROW
+        centre = taps[row, net][0]
+        assert abs(x - centre) < 2 * QUAD_PITCH, f"{name} is not in the half row of its {net} tap"
+        toward = 1 if centre > x else -1
+        beside = abs(centre - x) < QUAD_PITCH
+        end = centre - toward * 1.0 if beside else x + toward * (QUAD_PITCH - 1.85)
+        x1, x2 = sorted((x + toward * 1.85, end))
+        half = 0.77 if beside else 0.4
+        rect(cell, "M2", x1, y - half, x2, y + half)
 
-    # cross the outputs over, outp on Metal3 and outn on its mirror image on Metal4
-    low, high = outputs["outp", 1], outputs["outp", -1]
-    rect(cell, "M3", -gap, high.bottom, 1.0, high.top)
-    rect(cell, "M3", -0.5, low.bottom, 1.0, high.top)
-    rect(cell, "M3", -0.5, low.bottom, gap, low.top)
-    low, high = outputs["outn", -1], outputs["outn", 1]
-    stack(cell, "M3", "M4", -gap - 1.0, low.bottom, -gap, low.top)
-    stack(cell, "M3", "M4", gap, high.bottom, gap + 1.0, high.top)
-    rect(cell, "M4", -1.0, high.bottom, gap, high.top)
-    rect(cell, "M4", -1.0, low.bottom, 0.5, high.top)
-    rect(cell, "M4", -gap, low.bottom, 0.5, low.top)
-
-    # raise the outputs to TopMetal2
-    # 12 mA needs 30 vias a level, 9 TopVia1 and 2 TopVia2.
-    risers = {}
-    for net, side in (("outp", -1), ("outn", 1)):
-        x1, x2 = sorted((side * (gap + 1.0), side * (gap + 4.0)))
-        track = outputs[net, side]
-        stack(cell, "M3", "TM2", x1, track.bottom, x2, track.top + 1.0)
-        risers[net] = (x1, x2)
-
-    # drop a trunk from each half toward the gm pair, 6 um of Metal4 for 12 mA
+    # raise each tap to TopMetal2 and join the two rows of a half with a trunk down toward the gm pair
+    # 12 mA on the 2 um trunk.
     trunks = {}
     for net, side in (("gcp", -1), ("gcn", 1)):
-        x1, x2 = sorted((side * (2 * QUAD_PITCH - 3), side * (2 * QUAD_PITCH + 3)))
-        trunks[net] = rect(cell, "M4", x1, -14.0, x2, emitters[0, net].top)
+        for row in (0, 1):
+            tap(cell, *taps[row, net], "M2", "TM2")
+        x1, x2 = sorted((side * (TAP_X - 1.0), side * (TAP_X + 1.0)))
+        trunks[net] = rect(cell, "TM2", x1, -QUAD_ROW - 1.0, x2, QUAD_ROW + 1.0)
 
-    # run the LO spines, each fed from the buffer at its own end
-    spines = {"qbn": rect(cell, "M4", spine["qbn"][0], bases[1]["qbn"].bottom, spine["qbn"][1], LO_FEED + 1),
-              "qbp": rect(cell, "M4", spine["qbp"][0], -LO_FEED - 1, spine["qbp"][1], bases[0]["qbp"].top)}
-    for row in bases:
-        for net, track in row.items():
-            stack(cell, "M3", "M4", spine[net][0], track.bottom, spine[net][1], track.top)
-    return cell, {"risers": risers, "trunks": trunks, "spines": spines}
+    # raise each output from the middle of its middle run to TopMetal2
+    # 12 mA: thirty vias a level, twelve TopVia1 and two TopVia2.
+    risers = {}
+    for row, side in ((0, 1), (1, -1)):
+        net, track = segments[row, 1]
+        x = side * RISER_X
+        x1, y1, x2, y2 = box(x, row, -1.25, CHANNEL_EDGE + 0.05, 1.25, CHANNEL_EDGE + 2.35)
+        stack(cell, "M3", "M4", x1, y1, x2, y2)
+        via_array(cell, "M4", x1, y1, x2, y2)
+        x1, y1, x2, y2 = box(x, row, -1.95, CHANNEL_EDGE, 1.95, CHANNEL_EDGE + 3.0)
+        stack(cell, "M5", "TM2", x1, y1, x2, y2)
+        risers[net] = db.DBox(x1, y1, x2, y2)
+
+    # join the LO tracks of both rows on spines at the left end, crossed over on the axis
+    # Each net holds the outer place in the half of its buffer device. The loads hang below, so qbp's load
+    # current (4 mA) climbs its inner spine, the crossing and its outer spine to its buffer device on 2 um,
+    # and qbn's climbs its outer spine to its own. The rest carries no DC and is 1 um.
+    (x1, x2), (m1, m2), (i1, i2) = SPINES
+    top_outer, top_inner = lo[0, "qbp"], lo[0, "qbn"]
+    low_outer, low_inner = lo[1, "qbn"], lo[1, "qbp"]
+    rect(cell, "M3", x1, 2.5, x2, PAIR_HUB[1])
+    rect(cell, "M3", x2 - 1.0, PAIR_HUB[1], x2, top_outer.top)
+    rect(cell, "M3", x1, 2.5, m2, 4.5)
+    rect(cell, "M3", m1, -4.5, m2, 4.5)
+    rect(cell, "M3", m1, -4.5, i2, -2.5)
+    rect(cell, "M3", i1, low_inner.bottom, i2, -2.5)
+    rect(cell, "M3", i1, -1.0, i1 + 1.0, top_inner.top)
+    rect(cell, "M3", x1, low_outer.bottom, x2, -PAIR_HUB[1])
+    rect(cell, "M3", x2 - 1.0, -PAIR_HUB[1], x2, 1.0)
+    stack(cell, "M3", "M4", i1, -1.0, i1 + 1.0, 0.0)
+    stack(cell, "M3", "M4", x2 - 1.0, -1.0, x2, 0.0)
+    rect(cell, "M4", x2 - 1.0, -1.0, i1 + 1.0, 0.0)
+    spines = {"qbp": db.DBox(x1, 2.5, x2, top_outer.top), "qbn": db.DBox(x1, low_outer.bottom, x2, 1.0),
+              "qbp_inner": db.DBox(i1, low_inner.bottom, i2, -2.5), "qbn_inner": db.DBox(i1, -1.0, i2, top_inner.top)}
+    return cell, {"lo": lo, "spines": spines, "trunks": trunks, "risers": risers}
 
 
-# LO buffer, mirrored about its axis with XQ1, its load and qbn above and XQ2, its load and qbp below.
-# Its right edge is at x = 0, next to the quad's LO spines.
-BUFFER_PAIR = 15.0
-BUFFER_TAIL = 4.6
-BUFFER_LOAD = 22.0
+# gm pair in a 2 x 2 common centroid: XQ1 on the upper left and lower right, XQ2 on the upper right and
+# lower left. Each quarter is two rows facing one collector track of its own net, so the tracks of a
+# channel meet end to end and never run side by side.
+GM_ROWS = ["1A 1B 1C 1D 1E 2A 2B 2C 2D 2E".split(),
+           "1F 1G 1H 1I 1J 2F 2G 2H 2I 2J".split(),
+           "2K 2L 2M 2N 2O 1K 1L 1M 1N 1O".split(),
+           "2P 2Q 2R 2S 2T 1P 1Q 1R 1S 1T".split()]
+GM_PITCH = 5.8
+GM_FACE = 3.33
+GM_CHANNEL = 16.5
+GM_RESISTOR = 4.2
+BASE_SPINES = (-1.25, 0.0, 1.25)
+
+
+def gm_x(column):
+    return (column - 4.5) * GM_PITCH
+
+
+def gm_pair():
+    cell = layout.create_cell("gm_pair")
+    width, length = SIZES["gm_emitter"][1]["w"], SIZES["gm_emitter"][1]["l"]
+    ends = (gm_x(0) - 2.0, gm_x(9) + 2.0)
+    emitters = []
+
+    def box(x, y, flip, u1, v1, u2, v2):
+        """A box at a gm device, u across and v out toward its collector."""
+        sign = -1 if flip else 1
+        return x + u1, min(y + sign * v1, y + sign * v2), x + u2, max(y + sign * v1, y + sign * v2)
+
+    # lay the collector tracks, one net on each half of a channel
+    # A quarter's ten devices carry 6 mA, taken off at its middle column, so each side carries 2.4 mA on
+    # 1.2 um of Metal3.
+    tracks = {}
+    for channel, nets in ((GM_CHANNEL, ("gcp", "gcn")), (-GM_CHANNEL, ("gcn", "gcp"))):
+        for net, (x1, x2) in zip(nets, ((gm_x(0) - 0.5, gm_x(4) + 0.5), (gm_x(5) - 0.5, gm_x(9) + 0.5))):
+            tracks[channel, net] = rect(cell, "M3", x1, channel - 0.6, x2, channel + 0.6)
+
+    # lay the base tracks, one net on each half of a row
+    bases = {}
+    for row in range(4):
+        channel = GM_CHANNEL if row < 2 else -GM_CHANNEL
+        flip = row % 2 == 0
+        y = channel + (GM_FACE if flip else -GM_FACE)
+        v1, v2 = sorted((y + (1 if flip else -1) * 2.2, y + (1 if flip else -1) * 3.0))
+        nets = ("bgp", "bgn") if row < 2 else ("bgn", "bgp")
+        bases[row, nets[0]] = rect(cell, "M3", ends[0], v1, BASE_SPINES[0] + 0.3, v2)
+        bases[row, nets[1]] = rect(cell, "M3", BASE_SPINES[2] - 0.3, v1, ends[1], v2)
+
+    # lay the shared emitter buses over the far resistor heads
+    # Each bus gathers its columns' current toward the spine at the right end and gains a layer where it
+    # passes 4 mA, from the seventh column on. The middle one (1.2 mA a column) is Metal3 and Metal4, then
+    # also Metal5, clear of the emitter trunks where they cross it. An outer one (0.6 mA a column) is
+    # Metal5, then also Metal4, two levels above the quad's LO tracks.
+    top = GM_CHANNEL + GM_FACE + GM_RESISTOR + length + 0.2
+    buses = [db.DBox(ends[0], y - 1.0, ends[1] + 14.0, y + 1.0) for y in (top, 0.0, -top)]
+    widened = gm_x(6) - 0.5
+    for n, bus in enumerate(buses):
+        if n == 1:
+            stack(cell, "M3", "M4", bus.left, bus.bottom, bus.right, bus.top)
+        else:
+            rect(cell, "M5", bus.left, bus.bottom, bus.right, bus.top)
+        stack(cell, "M4", "M5", widened, bus.bottom, bus.right, bus.top)
+
+    for row, names in enumerate(GM_ROWS):
+        channel = GM_CHANNEL if row < 2 else -GM_CHANNEL
+        flip = row % 2 == 0
+        y = channel + (GM_FACE if flip else -GM_FACE)
+        sign = -1 if flip else 1
+        for column, name in enumerate(names):
+            x = gm_x(column)
+            side, letter = name[0], name[1].lower()
+            net = "gcp" if side == "1" else "gcn"
+            outward = -1 if column < 5 else 1
+            place(cell, "gm", x, y, flip)
+
+            # drop the collector into its track
+            track = tracks[channel, net]
+            assert track.left <= x <= track.right, f"XQ{name} is not over its {net} track"
+            rect(cell, "M1", *box(x, y, flip, -0.5, 1.01, 0.5, 1.95))
+            via_array(cell, "M1", *box(x, y, flip, -0.5, 1.55, 0.5, 1.95))
+            rect(cell, "M2", *box(x, y, flip, -0.5, 1.55, 0.5, GM_FACE))
+            via_array(cell, "M2", *box(x, y, flip, -0.5, GM_FACE - 0.6, 0.5, GM_FACE))
+
+            # take the base out, away from the middle column, to its track
+            track = bases[row, "bgp" if side == "1" else "bgn"]
+            u1, u2 = sorted((outward * 0.7, outward * 1.7))
+            rect(cell, "M1", *box(x, y, flip, u1, -2.1, u2, -1.02))
+            u1, u2 = sorted((outward * 0.75, outward * 1.65))
+            via_array(cell, "M1", *box(x, y, flip, u1, -2.1, u2, -1.6))
+            x1, y1, x2, y2 = box(x, y, flip, u1, -1.6, u2, -2.1)
+            rect(cell, "M2", x1, min(y1, track.bottom), x2, max(y2, track.top))
+            via_array(cell, "M2", x1, track.bottom, x2, track.top)
+
+            # strap the emitter to its own resistor, hung outward from the base side
+            transform = place(cell, "gm_emitter", x + sign * width / 2, y - sign * GM_RESISTOR, False, 0 if flip else 2)
+            near, far = rsil_heads("gm_emitter", transform)
+            rect(cell, "M1", *box(x, y, flip, -0.48, -GM_RESISTOR + 0.07, 0.48, -GM_RESISTOR + 0.8))
+            via_array(cell, "M1", *box(x, y, flip, -0.48, -GM_RESISTOR + 0.07, 0.48, -GM_RESISTOR + 0.8))
+            rect(cell, "M2", *box(x, y, flip, -0.45, -0.785, 0.45, -GM_RESISTOR + 0.07))
+            emitters.append(("M2", f"e{side}{letter}", x, y - sign * 1.5))
+
+            # join the far head to its bus
+            bus = min(buses, key=lambda b: abs(b.center().y - far.center().y))
+            yb = bus.center().y
+            rect(cell, "M1", far.left, min(far.bottom, yb - 0.5), far.right, max(far.top, yb + 0.5))
+            level = "M3" if bus is buses[1] else "M4" if far.left > widened else "M5"
+            stack(cell, "M1", level, far.left, yb - 0.5, far.right, yb + 0.5)
+
+    # run the base spines down the middle column and cross them over between the quarters
+    # bgp holds the left place above and the right place below, bgn the other way round.
+    (l1, l2), (m1, m2), (r1, r2) = [(x - 0.3, x + 0.3) for x in BASE_SPINES]
+    cross = GM_CHANNEL - GM_FACE - GM_RESISTOR - length / 2
+    low = -top - 6.0
+    high = bases[0, "bgp"].top
+    rect(cell, "M2", l1, cross + 1.5, l2, high)
+    rect(cell, "M2", l1, cross + 1.5, m2, cross + 2.1)
+    rect(cell, "M2", m1, cross - 2.1, m2, cross + 2.1)
+    rect(cell, "M2", m1, cross - 2.1, r2, cross - 1.5)
+    rect(cell, "M2", r1, low, r2, cross - 1.5)
+    rect(cell, "M2", r1, cross - 0.3, r2, high)
+    stack(cell, "M2", "M3", r1, cross - 0.3, r2, cross + 0.9)
+    rect(cell, "M3", l1, cross - 0.3, r2, cross + 0.9)
+    stack(cell, "M2", "M3", l1, cross - 0.3, l2, cross + 0.9)
+    rect(cell, "M2", l1, low, l2, cross + 0.9)
+    for (row, net), track in bases.items():
+        x1, x2 = (l1, l2) if (net == "bgp") == (row < 2) else (r1, r2)
+        stack(cell, "M2", "M3", x1, track.bottom, x2, track.top)
+    spines = {"bgp": db.DBox(r1, low, r2, low + 1.0), "bgn": db.DBox(l1, low, l2, low + 1.0)}
+    return cell, {"tracks": tracks, "buses": buses, "spines": spines, "emitters": emitters, "top": top}
+
+
+# LO buffer beside the quad's spines, mirrored about the axis: XQ2 (qbp, lin) above and XQ1 (qbn, lip)
+# below, turned so that each collector faces its net's outer spine and each base faces the LO edge. The
+# tail pair lies on the axis further out, the loads hang under the spines.
+PAIR_X = SPINES[0][0] - 3.75
+TAIL_X = PAIR_X - 24.1
+TAIL_Y = 4.6
+LO_TRACK = (14.0, 15.0)
+TBIAS_TRACK = (8.4, 9.2)
 
 
 def lo_buffer():
     cell = layout.create_cell("lo_buffer")
-    pair_x = -9.9
-    hub = (pair_x + 1.5, pair_x + 4.5)
-    tail_x = -35.0
-    tail_emitter_x = -40.5
-    shunt_x = -93.0
-    left = -100.0
-    reach = SIZES["shunt"][1]["l"] / 2
-    bottom = -reach - 8.0
     ports = {}
 
-    for flip, collector, base in ((False, "qbn", "lip"), (True, "qbp", "lin")):
-        sign = -1 if flip else 1
+    for sign, collector, base, transform in ((1, "qbp", "lin", db.DTrans(db.DTrans.R270, db.DVector(PAIR_X, PAIR_Y))),
+                                             (-1, "qbn", "lip", db.DTrans(db.DTrans.M45, db.DVector(PAIR_X, -PAIR_Y)))):
+        cell.insert(db.DCellInstArray(device("pair").cell_index(), transform))
 
-        # place the limiting pair device
-        # Its collector strap is the hub of qbn (qbp), from which the line, the load and the quad's link leave.
-        y = sign * BUFFER_PAIR
-        place(cell, "pair", pair_x, y, flip)
-        rect(cell, "M1", *at(pair_x, y, flip, -1.9, 1.02, 7.45, 2.6))
-        via_array(cell, "M1", *at(pair_x, y, flip, 1.5, 1.07, 4.5, 2.6))
-        line = rect(cell, "M3", left, sign * (reach + 0.5), hub[1], sign * (reach + 2.5))
-        rect(cell, "M2", hub[0], y + sign * 1.07, hub[1], line.top if not flip else line.bottom)
-        via_array(cell, "M2", hub[0], line.bottom, hub[1], line.top)
-        link = rect(cell, "M3", hub[0], sign * (LO_FEED - 1), 1.0, sign * (LO_FEED + 1))
-        via_array(cell, "M2", hub[0], link.bottom, hub[1], link.top)
-        ports[collector] = line
+        # strap the collector along its bar on Metal2 and take its middle over to the outer spine on Metal3
+        # 4 mA: eighteen Via1 along the bar, 2 mA each way on 1 um of Metal2, ten Via2 and 2 um across.
+        rect(cell, "M1", *turned(transform, -0.925, 1.02, 6.475, 2.9))
+        stack(cell, "M1", "M2", *turned(transform, -0.925, 1.9, 6.475, 2.9))
+        hub = rect(cell, "M3", *turned(transform, 1.775, 1.9, 3.775, 2.9))
+        via_array(cell, "M2", hub.left, hub.bottom, hub.right, hub.top)
+        rect(cell, "M3", hub.left, hub.bottom, SPINES[0][1], hub.top)
 
-        # lay the load from the hub to vcc at its far end, with 10 vias or more for 4 mA
-        near, far = rsil_heads("load", place(cell, "load", hub[0] + 0.5, sign * BUFFER_LOAD, flip, 3 if flip else 1))
-        stack(cell, "M1", "M2", near.left, near.bottom, hub[1], near.top)
-        stack(cell, "M1", "TM1", far.left - 3.0, far.bottom, far.right, far.top)
-        supply = (far.left - 3.0, far.right)
+        # take the base along its bar and out to the LO track
+        rect(cell, "M1", *turned(transform, -0.975, -2.3, 6.525, -1.02))
+        strip = db.DBox(*turned(transform, -0.925, -2.3, 6.475, -1.6))
+        stack(cell, "M1", "M3", strip.left, strip.bottom, strip.right, strip.top)
+        y1, y2 = sorted((sign * LO_TRACK[0], sign * LO_TRACK[1]))
+        rect(cell, "M3", strip.left, min(strip.bottom, y1), strip.right, max(strip.top, y2))
+        ports[base] = rect(cell, "M3", TAIL_X - 20.0, y1, strip.right, y2)
 
-        # take the base to its LO input track
-        rect(cell, "M1", *at(pair_x, y, flip, 4.0, -2.2, 6.525, -1.02))
-        via_array(cell, "M1", *at(pair_x, y, flip, 5.0, -2.2, 6.5, -1.3))
-        track = rect(cell, "M3", left, sign * 10.0, pair_x + 6.5, sign * 11.0)
-        rect(cell, "M2", pair_x + 5.0, y - sign * 1.3, pair_x + 6.5, track.bottom if not flip else track.top)
-        via_array(cell, "M2", pair_x + 5.0, track.bottom, pair_x + 6.5, track.top)
-        ports[base] = track
+    # double the emitters on Metal3 through the axis, 4 mA each, and run the tail node out to the tail
+    # pair on Metal2 and Metal3 for 8 mA
+    pad = db.DBox(*turned(db.DTrans(db.DTrans.R270, db.DVector(PAIR_X, PAIR_Y)), -0.925, -0.785, 6.475, 0.77))
+    stack(cell, "M2", "M3", pad.left, -pad.top, pad.right, pad.top)
+    stack(cell, "M2", "M3", TAIL_X - 1.0, -1.7, pad.left - 0.3, 1.7)
+    rect(cell, "M2", pad.left - 0.3, -1.7, pad.left, 1.7)
+    rect(cell, "M3", pad.left - 0.3, -1.7, pad.left, 1.7)
 
-        # strap the emitter to the tail node on the axis, 4 mA on 2.1 um
-        rect(cell, "M2", *at(pair_x, y, flip, -0.925, -BUFFER_PAIR, 1.2, 0))
+    far = 1.85 * (SIZES["tail"][1]["Nx"] - 1) + 0.925
+    for sign in (1, -1):
+        flip = sign > 0
+        y = sign * TAIL_Y
+        place(cell, "tail", TAIL_X, y, flip)
 
-        # place the tail device, flipped above the axis so that both collectors face the tail node
-        y = sign * BUFFER_TAIL
-        place(cell, "tail", tail_x, y, not flip)
-        rect(cell, "M1", *at(tail_x, y, not flip, -1.9, 1.02, 18.5, 2.6))
-        u1, u2 = (0.0, 8.0) if not flip else (9.5, 17.5)
-        via_array(cell, "M1", *at(tail_x, y, not flip, u1, 1.07, u2, 2.6))
-        rect(cell, "M2", tail_x + u1, y - sign * 1.07, tail_x + u2, -sign * 3.0)
-        via_array(cell, "M2", tail_x + u1, -3.0, tail_x + u2, 3.0)
+        # drop the collector along its bar onto the tail node
+        # 4 mA: the bar's whole length of vias.
+        rect(cell, "M1", *at(TAIL_X, y, flip, -0.925, 1.02, far, 2.3))
+        via_array(cell, "M1", *at(TAIL_X, y, flip, -0.925, 1.6, far, 2.3))
+        x1, y1, x2, y2 = at(TAIL_X, y, flip, -0.925, 1.6, far, 2.3)
+        rect(cell, "M2", x1, min(y1, -sign * 1.7), x2, max(y2, -sign * 1.7))
 
-        # take the tail base to its tbias track
-        rect(cell, "M1", *at(tail_x, y, not flip, -0.975, -2.2, 18.525, -1.02))
-        track = rect(cell, "M3", tail_x - 3.35, sign * 8.1, -13.7, sign * 9.1)
-        for u in (0.0, 8.5, 16.0):
-            via_array(cell, "M1", *at(tail_x, y, not flip, u, -2.2, u + 1.5, -1.3))
-            rect(cell, "M2", tail_x + u, y + sign * 1.3, tail_x + u + 1.5, track.top if not flip else track.bottom)
-            via_array(cell, "M2", tail_x + u, track.bottom, tail_x + u + 1.5, track.top)
-        stack(cell, "M3", "M4", -14.7, track.bottom, -13.7, track.top)
+        # take the base up to its tbias track
+        rect(cell, "M1", *at(TAIL_X, y, flip, -0.975, -2.0, far + 0.05, -1.02))
+        y1, y2 = sorted((sign * TBIAS_TRACK[0], sign * TBIAS_TRACK[1]))
+        track = rect(cell, "M3", TAIL_X - 5.5, y1, TAIL_X + far, y2)
+        for u in (0.0, far / 2, far - 1.0):
+            x1, y1, x2, y2 = at(TAIL_X, y, flip, u - 0.5, -2.0, u + 0.5, -1.5)
+            via_array(cell, "M1", x1, y1, x2, y2)
+            rect(cell, "M2", x1, min(y1, track.bottom), x2, max(y2, track.top))
+            via_array(cell, "M2", x1, track.bottom, x2, track.top)
 
-        # double the tail emitter on Metal3 out to its resistor
-        # One 1.55 um band carries only 3.1 mA of the device's 4 mA.
-        x1, y1, x2, y2 = at(tail_x, y, not flip, -0.925, -0.785, 17.575, 0.77)
-        rect(cell, "M2", tail_emitter_x + 0.07, y1, x2, y2)
+        # double the emitter on Metal3 and run it out to the tail resistor
+        # One 1.555 um pad carries only 3.1 mA of the device's 4 mA.
+        x1, y1, x2, y2 = at(TAIL_X, y, flip, -0.925, -0.785, far, 0.77)
         stack(cell, "M2", "M3", x1, y1, x2, y2)
-        rect(cell, "M3", tail_emitter_x + 0.07, y1, x2, y2)
+        rect(cell, "M3", TAIL_X - 9.0, y1, x2, y2)
 
-    # lay the tail node on the axis, 4 um for 8 mA
-    rect(cell, "M3", tail_x, -3.0, pair_x + 1.2, 3.0)
-    via_array(cell, "M2", pair_x - 0.925, -3.0, pair_x + 1.2, 3.0)
-    ports["tbias"] = rect(cell, "M4", -14.7, bottom, -13.7, 9.1)
+    # join the tbias tracks at the outer end
+    ports["tbias"] = rect(cell, "M4", TAIL_X - 5.5, -TBIAS_TRACK[1], TAIL_X - 4.5, TBIAS_TRACK[1])
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * TBIAS_TRACK[0], sign * TBIAS_TRACK[1]))
+        stack(cell, "M3", "M4", TAIL_X - 5.5, y1, TAIL_X - 4.5, y2)
 
-    # lay the tail emitter resistor on the axis, its far head to ground on 5 um for 8 mA
-    width = SIZES["tail_emitter"][1]["w"]
-    near, far = rsil_heads("tail_emitter", place(cell, "tail_emitter", tail_emitter_x, -width / 2, rotate=1))
-    stack(cell, "M1", "M3", near.left, near.bottom, near.right + 1.2, near.top)
-    stack(cell, "M1", "M3", far.left - 1.0, far.bottom, far.right, far.top)
-    ports["gnd"] = rect(cell, "M3", left, -2.5, far.right, 2.5)
+    # stand the tail resistor up at the outer end, both emitters into its upper head
+    # 8 mA on 2 um of Metal3 and Metal4.
+    length = SIZES["tail_emitter"][1]["l"]
+    near, far_head = rsil_heads("tail_emitter", place(cell, "tail_emitter", TAIL_X - 9.5, length / 2 - 0.6, False, 2))
+    stack(cell, "M1", "M3", near.left, near.bottom, near.right, near.top + 0.6)
+    rect(cell, "M3", near.left, near.bottom, TAIL_X - 7.0, near.top + 0.6)
+    stack(cell, "M3", "M4", TAIL_X - 9.0, -TAIL_Y - 0.785, TAIL_X - 7.0, near.top + 0.6)
+    stack(cell, "M1", "M3", far_head.left, far_head.top - 1.7, far_head.right, far_head.top)
+    ports["gnd"] = db.DBox(far_head.left, far_head.top - 1.7, far_head.right, far_head.top)
 
-    # join both loads' far heads on the supply spine
-    ports["vcc"] = rect(cell, "TM1", supply[0], -BUFFER_LOAD - 5.0, supply[1], BUFFER_LOAD + 5.0)
-
-    # place the keep-alive sink under the lower tail device, turned to fit
-    mos, pins = wired_mos("tail_keep_alive", 1.0)
-    turn = db.DTrans(3, False, db.DVector(-36.0, -13.6))
-    cell.insert(db.DCellInstArray(mos.cell_index(), turn))
-    drain, gate, source = (turn * pins[key] for key in ("drain", "gate", "source"))
-    stack(cell, "M3", "M4", drain.left, drain.bottom, drain.right, drain.top)
-    rect(cell, "M4", drain.left, drain.bottom, drain.right, 1.0)
-    stack(cell, "M3", "M4", drain.left, -1.0, drain.right, 1.0)
-    stack(cell, "M1", "M4", gate.left, gate.bottom, gate.right, gate.top)
-    ports["iref"] = rect(cell, "M4", gate.left, bottom, gate.right, gate.top)
-    rect(cell, "M2", -67.0, source.bottom + 0.46, source.left, source.bottom + 1.86)
-    rect(cell, "M2", -67.0, source.bottom + 0.46, -65.4, -2.5)
-    stack(cell, "M2", "M3", -67.0, -2.5, -65.4, 2.5)
-
-    # hang the DC-neutral shunt between the qbn and qbp lines at the left end
-    near, far = rsil_heads("shunt", place(cell, "shunt", shunt_x, -reach))
-    stack(cell, "M1", "M3", near.left, -reach - 2.5, near.right, near.top)
-    stack(cell, "M1", "M3", far.left, far.bottom, far.right, reach + 2.5)
+    # place the keep-alive sink below the lower tail and run its drain up to the tail node
+    mos, pins = sink("tail_keep_alive", "tail_keep_alive")
+    origin = db.DVector(PAIR_X - 12.0, -LO_TRACK[1] - 14.0)
+    cell.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(origin)))
+    drain = pins["drain"].moved(origin)
+    stack(cell, "M2", "M4", drain.left, drain.bottom, drain.left + 1.0, drain.top)
+    rect(cell, "M4", drain.left, drain.bottom, drain.left + 1.0, 1.7)
+    stack(cell, "M3", "M4", drain.left, -1.7, drain.left + 1.0, 1.7)
+    ports["kgate"] = pins["gate"].moved(origin)
+    ports["sink"] = pins["source"].moved(origin)
     return cell, ports
 
 
-# floorplan around the quad's centre, with the LO buffer on its left, the gm pair below it and the bias block
-# under the buffer. The balun attaches at the top edge, the LO network on the left and the IF network at the
-# bottom, where iref, mode, vcc and gnd also leave.
-BUFFER_X = -41.5
-GM_TOP = -21.0
-CHANNEL = 15.0
-CORRIDOR = -53.0
-RAIL = 4.0
+# floorplan around the quad's centre: the LO buffer on its left, the gm pair right under it, the shared
+# emitter resistors and the mode switch below the gm pair and the bias block on the right, mirrored so
+# that its ports face the bottom edge. The balun attaches at the top edge over the quad, the LO tank at
+# the top edge over the spines, the LO network at the left edge and the IF network and supplies at the
+# bottom.
+NORTH = 17.0
+GAP = 2.0
+X_SPINE = (40.1, 42.1)
+SINK_X = 30.0
+BIAS_X = 45.0
+RESISTOR_LOW = -127.0
 BIAS_PORTS = ["iref", "mode", "vbgm", "vblo", "tbias", "vcc", "gnd"]
 
 
@@ -567,119 +711,218 @@ def bias_ports(cell):
     return ports
 
 
+def land(cell, x, y, top):
+    """A 6 mA landing from a thick trunk down to a Metal3 track."""
+    tap(cell, x, y, "M3", top, upright=True)
+
+
 def core(bias):
     top = layout.create_cell("upmixer_core")
     quad_cell, quad_ports = quad()
     buffer_cell, buffer_ports = lo_buffer()
-    gm_cell, gm_ports, gm_channels, gm_top, gm_emitters = gm_pair()
-    gm_x, gm_y = -(len(GM_ROWS[0]) - 1) * GM_PITCH / 2, GM_TOP - gm_top
-    for block, x, y in ((quad_cell, 0, 0), (buffer_cell, BUFFER_X, 0), (gm_cell, gm_x, gm_y)):
-        top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(db.DVector(x, y))))
-    buffer_ports = {key: box.moved(db.DVector(BUFFER_X, 0)) for key, box in buffer_ports.items()}
-    gm_ports = {key: box.moved(db.DVector(gm_x, gm_y)) for key, box in gm_ports.items()}
-    gm_channels = [{side: box.moved(db.DVector(gm_x, gm_y)) for side, box in channel.items()} for channel in gm_channels]
+    gm_cell, gm_ports = gm_pair()
+    quad_bottom = -(QUAD_ROW + 1.02 + LO_OUTER[1])
+    gm_y = quad_bottom - GAP - gm_ports["top"] - 1.0
+    for block, y in ((quad_cell, 0.0), (buffer_cell, 0.0), (gm_cell, gm_y)):
+        top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(db.DVector(0, y))))
+    shift = db.DVector(0, gm_y)
+    tracks = {(channel + gm_y, net): box.moved(shift) for (channel, net), box in gm_ports["tracks"].items()}
+    buses = [box.moved(shift) for box in gm_ports["buses"]]
+    upper, lower = GM_CHANNEL + gm_y, -GM_CHANNEL + gm_y
 
-    # set the outline around the blocks and the bias block
-    bias_box = bias.dbbox()
-    bias_x, bias_y = CORRIDOR - 1.0 - bias_box.right, buffer_ports["tbias"].bottom - CHANNEL - bias_box.top
-    north = buffer_ports["qbn"].top + 1.5 + RAIL
-    south = min(bias_y + bias_box.bottom, gm_ports["gnd"].bottom) - 1.5 - RAIL
-    west = min(bias_x + bias_box.left, buffer_ports["qbn"].left) - 4.0
-    east = gm_ports["gnd"].right + 4.0
-
-    # link the buffer's hubs to the quad's LO spines
-    for net, sign in (("qbn", 1), ("qbp", -1)):
-        spine = quad_ports["spines"][net]
-        rect(top, "M3", BUFFER_X, sign * (LO_FEED - 1), spine.right, sign * (LO_FEED + 1))
-        stack(top, "M3", "M4", spine.left, sign * (LO_FEED - 1), spine.right, sign * (LO_FEED + 1))
-
-    # land the emitter trunks on every gcp or gcn track of both gm modules
-    for net, side in (("gcp", "1"), ("gcn", "2")):
+    # drop each emitter trunk to its upper quarter and cross over at 45 degrees to the lower one, gcp on
+    # TopMetal2 and gcn under it on TopMetal1. 12 mA on 2 um down to the upper quarter, 6 mA below it.
+    for net, side in (("gcp", -1), ("gcn", 1)):
+        x, lower_x = side * TAP_X, -side * TAP_X
+        metal, half = ("TM2", 1.0) if net == "gcp" else ("TM1", 1.05)
         trunk = quad_ports["trunks"][net]
-        rect(top, "M4", trunk.left, gm_channels[-1][side].bottom, trunk.right, trunk.top)
-        for channel in gm_channels:
-            stack(top, "M3", "M4", trunk.left, channel[side].bottom, trunk.right, channel[side].top)
+        rect(top, "TM2", trunk.left, upper - 1.0, trunk.right, trunk.top)
+        land(top, x, upper, "TM2")
+        land(top, lower_x, lower, metal)
+        start = lower + abs(lower_x - x)
+        rect(top, metal, x - half, start, x + half, upper)
+        diagonal(top, metal, x, start, lower_x, lower)
 
-    # run the outputs to the balun at the top edge
-    for net, (x1, x2) in quad_ports["risers"].items():
-        rect(top, "TM2", x1, 0.75, x2, north)
-        label(top, "TM2", net, (x1 + x2) / 2, north - 1.0)
+    # run the outputs up to the balun at the top edge
+    for net, riser in quad_ports["risers"].items():
+        x = riser.center().x
+        rect(top, "TM2", x - 1.0, riser.bottom, x + 1.0, NORTH)
+        label(top, "TM2", net, x, NORTH - 0.5)
 
-    # lay the supply rail at the top edge, the buffer's spine and a spine down the right edge
-    # TopMetal1 carries the core's 35 mA on 2.4 um, so the 3 um spines and 4 um rails are ample.
-    rail = rect(top, "TM1", west, north - RAIL, east, north)
-    label(top, "TM1", "vcc", 0, north - 3.5)
-    supply = buffer_ports["vcc"]
-    rect(top, "TM1", supply.left, buffer_ports["tbias"].bottom - CHANNEL + 1.0, supply.right, rail.top)
-    rect(top, "TM1", east - 3.0, south + RAIL + 2.0, east, rail.top)
-    label(top, "TM1", "vcc", east - 1.5, south + RAIL + 3.0)
+    # hang the DC-neutral shunt along the top LO tracks, from qbp's spine to the end of qbn's inner track,
+    # its left head joined to the spine round the end of its body
+    spines = quad_ports["spines"]
+    inner = quad_ports["lo"][0, "qbn"]
+    near, far = rsil_heads("shunt", place(top, "shunt", inner.right - SIZES["shunt"][1]["l"] - 0.35, NORTH - 0.7, False, 3))
+    stack(top, "M1", "M3", near.left - 1.0, near.bottom + 0.2, near.right, near.top - 0.2)
+    below = near.bottom - 1.6
+    rect(top, "M3", near.left - 1.0, below, near.left - 0.05, near.top - 0.2)
+    rect(top, "M3", near.left - 1.0, below, spines["qbp"].right, below + 1.0)
+    stack(top, "M1", "M3", far.left, far.bottom + 0.2, far.right + 1.0, far.top - 0.2)
+    rect(top, "M3", far.right - 0.2, inner.bottom, far.right + 1.0, far.top - 0.2)
 
-    # lay the ground rail at the bottom edge, a spine up the left edge to the buffer and straps to the gm pair
-    ground = rect(top, "TM1", west, south, east, south + RAIL)
-    label(top, "TM1", "gnd", 0, south + 1.0)
-    line = buffer_ports["gnd"]
-    rect(top, "TM1", west, south, west + 3.0, line.top)
-    rect(top, "M3", west, line.bottom, line.left, line.top)
-    stack(top, "M3", "TM1", west, line.bottom, west + 3.0, line.top)
-    bus = gm_ports["gnd"]
-    x1, x2 = gm_x - 3.35, -gm_x + 3.35
-    stack(top, "M2", "TM1", x1, bus.bottom, x2, bus.top)
-    for n in range(5):
-        x = x1 + n * (x2 - x1 - 8.0) / 4
-        rect(top, "TM1", x, ground.bottom, x + 8.0, bus.top)
+    # bring qbp and qbn to the top edge over their spines, where the LO tank attaches
+    qbp, qbn = spines["qbp"], spines["qbn_inner"]
+    rect(top, "M3", qbp.right - 1.0, qbp.top, qbp.right, below + 1.0)
+    rect(top, "M3", near.left - 1.0, near.top - 0.2, near.left - 0.05, NORTH)
+    label(top, "M3", "qbp", near.left - 0.5, NORTH - 0.5)
+    stack(top, "M3", "M4", qbn.left, qbn.top - 1.0, qbn.left + 1.0, qbn.top)
+    rect(top, "M4", qbn.left, qbn.top - 1.0, qbn.left + 1.0, NORTH)
+    label(top, "M4", "qbn", qbn.left + 0.5, NORTH - 0.5)
 
-    # bring the LO network and tank nets to the left edge
-    for net in ("lip", "lin", "qbp", "qbn"):
-        track = buffer_ports[net]
-        rect(top, "M3", west, track.bottom, track.left, track.top)
-        label(top, "M3", net, west + 0.5, track.center().y)
-
-    # bring the IF bases to the bottom edge
-    for net in ("bgp", "bgn"):
-        spine = gm_ports[net]
-        rect(top, "M4", spine.left, south, spine.right, spine.bottom)
-        label(top, "M4", net, spine.center().x, south + 0.5)
-
-    # place the bias block under the buffer and raise each port to its own track in the channel above
-    top.insert(db.DCellInstArray(bias.cell_index(), db.DTrans(db.DVector(bias_x, bias_y))))
-    ports = {net: box.moved(db.DVector(bias_x, bias_y)) for net, box in bias_ports(bias).items()}
-    floor = bias_y + bias_box.top + 1.0
-    tracks = {net: floor + 1.6 * n for n, net in enumerate(["vbgm", "mode", "iref", "tbias", "vblo"])} | {"vcc": floor + 8.4, "gnd": floor + 11.4}
-    corridor = {"iref": CORRIDOR, "mode": CORRIDOR + 2.0, "vbgm": CORRIDOR + 4.0}
-    stagger = {"iref": 0.5, "mode": 3.0, "vbgm": 5.5}
-    targets = {"tbias": buffer_ports["tbias"], "iref": buffer_ports["iref"], "vcc": supply, "vblo": db.DBox(west, 0, west + 1.0, 0),
-               "gnd": db.DBox(west, 0, west + 3.0, 0)}
-    for net, port in ports.items():
-        y = tracks[net]
-        height = 2.0 if net in ("vcc", "gnd") else 1.0
-        rect(top, "M2", port.left, port.top - 0.5, port.right, y + height)
-        stack(top, "M2", "M3", port.left, y, port.right, y + height)
-        ends = [port.left, port.right]
-        if net in targets:
-            target = targets[net]
-            ends += [target.left, target.right]
-            if net in ("vcc", "gnd"):
-                stack(top, "M3", "TM1", target.left, y, target.right, y + height)
-            elif net == "vblo":
-                label(top, "M3", net, west + 0.5, y + 0.5)
-            else:
-                rect(top, "M4", target.left, y, target.right, target.bottom)
-                stack(top, "M3", "M4", target.left, y, target.right, y + height)
-        if net in corridor:
-            x = corridor[net]
-            ends += [x, x + 1.0]
-            rect(top, "M4", x, south, x + 1.0, y + 1.0)
-            stack(top, "M3", "M4", x, y, x + 1.0, y + 1.0)
-            label(top, "M4", net, x + 0.5, south + stagger[net])
-            if net in gm_ports:
-                line = gm_ports[net]
-                rect(top, "M3", x, line.bottom, line.left, line.top)
-                stack(top, "M3", "M4", x, line.bottom, x + 1.0, line.top)
-        rect(top, "M3", min(ends), y, max(ends), y + height)
+    # hang the loads under the spines, each from the one that meets its own buffer device
+    # 4 mA: fifteen vias a level from the head up to the spine.
+    width = SIZES["load"][1]["w"]
+    heads = []
+    for net, spine in (("qbn", spines["qbn"]), ("qbp", spines["qbp_inner"])):
+        near, far = rsil_heads("load", place(top, "load", spine.center().x + width / 2, quad_bottom - 1.9, False, 2))
+        if net == "qbn":
+            stack(top, "M1", "M3", spine.left, near.bottom, spine.right, quad_bottom - 0.8)
+            rect(top, "M3", spine.left, quad_bottom - 0.8, spine.right, spine.bottom)
+        else:
+            stack(top, "M1", "M4", spine.left, near.bottom, spine.right, quad_bottom - 0.8)
+            rect(top, "M4", spine.left, quad_bottom - 0.8, spine.right, spine.bottom + 1.0)
+            stack(top, "M3", "M4", spine.left, spine.bottom, spine.right, spine.bottom + 1.0)
+        heads.append(far)
 
     # name the gm emitters as the schematic does, so that their devices keep their names
-    for metal, text, x, y in gm_emitters:
-        label(top, metal, f"xgm/{text}", x + gm_x, y + gm_y)
+    for metal, text, x, y in gm_ports["emitters"]:
+        label(top, metal, f"xgm/{text}", x, y + gm_y)
+
+    # place the keep-alive sinks at the outer ends of the right-hand tracks
+    mos, pins = sink("keep_alive", "keep_alive")
+    gates, sources = [], []
+    for channel, net in ((upper, "gcn"), (lower, "gcp")):
+        track = tracks[channel, net]
+        origin = db.DVector(SINK_X, channel - pins["drain"].center().y)
+        top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(origin)))
+        drain = pins["drain"].moved(origin)
+        rect(top, "M3", track.right, track.bottom, drain.left + 1.0, track.top)
+        via_array(top, "M2", drain.left, drain.bottom, drain.left + 1.0, drain.top)
+        gates.append(pins["bar"].moved(origin))
+        sources.append(pins["source"].moved(origin))
+
+    # join the shared emitter buses on a TopMetal1 spine at the right end
+    # The middle bus brings 12 mA: sixteen TopVia1.
+    for bus in buses:
+        for metal in ("M3", "M4", "M5", "TM1")[0 if bus is buses[1] else 1:]:
+            rect(top, metal, X_SPINE[0] - 2.0, bus.bottom - 1.0, X_SPINE[1], bus.top + 1.0)
+        via_array(top, "M5", X_SPINE[0] - 2.0, bus.bottom - 1.0, X_SPINE[1], bus.top + 1.0)
+    rect(top, "TM1", X_SPINE[0], RESISTOR_LOW, X_SPINE[1], buses[0].top + 1.0)
+
+    # hang the high-linearity leg and the shared resistor from the spine below the gm pair
+    linear, common = SIZES["linear"][1]["l"], SIZES["common"][1]["l"]
+    leg, far = rsil_heads("linear", place(top, "linear", X_SPINE[0] - linear - 0.73, buses[2].bottom - 3.5, False, 3))
+    rect(top, "M1", far.left, far.bottom, X_SPINE[1], far.top)
+    stack(top, "M1", "TM1", X_SPINE[0], far.bottom, X_SPINE[1], far.top)
+    shared, far = rsil_heads("common", place(top, "common", X_SPINE[0] - common - 0.73, RESISTOR_LOW + 20.0, False, 3))
+    rect(top, "M1", far.left, far.bottom, X_SPINE[1], far.top)
+    stack(top, "M1", "TM1", X_SPINE[0], far.bottom, X_SPINE[1], far.top)
+
+    # place the mode switch left of the leg, its drains on the leg's far head, 4 um buses for 7.7 mA
+    mos, pins = wired_mos("switch", 4.0)
+    origin = db.DVector(leg.left - 3.0 - pins["drain"].right, leg.top - 0.5 - pins["drain"].top)
+    top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(origin)))
+    drain, switch_gate, switch_source = (pins[key].moved(origin) for key in ("drain", "gate", "source"))
+    stack(top, "M1", "M3", leg.left - 2.0, drain.bottom, leg.right, drain.top)
+    rect(top, "M3", drain.right, drain.bottom, leg.left - 2.0, drain.top)
+
+    # place the bias block on the right, mirrored so that its ports face the bottom edge
+    turn = db.DTrans(db.DTrans.M0, db.DVector(BIAS_X, NORTH - 0.5))
+    top.insert(db.DCellInstArray(bias.cell_index(), turn))
+    ports = {net: turn * box for net, box in bias_ports(bias).items()}
+
+    # set the outline: the left edge at the LO tracks, the bottom under the rails
+    west = buffer_ports["lin"].left
+    east = (turn * bias.dbbox()).right + 4.0
+    south = RESISTOR_LOW - 12.0
+    rails = db.DBox(west, south, east, south + 4.0)
+
+    # lay the ground rail on TopMetal1 and the supply rail over it on TopMetal2, 35 mA each on 4 um
+    rect(top, "TM1", rails.left, rails.bottom, rails.right, rails.top)
+    rect(top, "TM2", rails.left, rails.bottom, rails.right, rails.top)
+    label(top, "TM1", "gnd", 0.5 * (west + leg.left), south + 1.0)
+    label(top, "TM2", "vcc", 0.5 * (west + leg.left), south + 3.0)
+
+    # lay the bias and control tracks above the rails, each from its bias port westward
+    level = {net: rails.top + 1.0 + 1.6 * n for n, net in enumerate(("vblo", "tbias", "mode", "iref"))}
+    for net, y in level.items():
+        port = ports[net]
+        reach = {"vblo": west, "tbias": TAIL_X - 5.5, "mode": switch_gate.left, "iref": PAIR_X - 16.0}[net]
+        rect(top, "M3", reach, y, port.right, y + 0.8)
+        rect(top, "M2", port.left, y, port.right, port.top)
+        via_array(top, "M2", port.left, y, port.right, y + 0.8)
+    label(top, "M3", "vblo", west + 0.5, level["vblo"] + 0.4)
+
+    # drop iref, mode and vbgm to the bottom edge, their labels staggered to be read apart
+    for n, net in enumerate(("iref", "mode", "vbgm")):
+        port = ports[net]
+        rect(top, "M2", port.left, south, port.right, port.top)
+        label(top, "M2", net, port.center().x, south + 0.5 + 1.5 * n)
+
+    # join the bias block's supply and ground ports to the rails
+    for net, metal in (("vcc", "TM2"), ("gnd", "TM1")):
+        port = ports[net]
+        rect(top, "M2", port.left, port.bottom - 3.0, port.right, port.top)
+        stack(top, "M2", metal, port.left, port.bottom - 3.0, port.right, port.bottom - 0.5)
+        rect(top, metal, port.left, rails.bottom, port.right, port.bottom - 0.5)
+
+    # take the supply up the right edge to the balun's centre tap at the top
+    rect(top, "TM2", east - 2.0, rails.bottom, east, NORTH)
+    label(top, "TM2", "vcc", east - 1.0, NORTH - 0.5)
+
+    # feed the loads from the supply rail, up to 4 mA a head: four TopVia1 and a 2 um TopMetal2 drop
+    for far in heads:
+        x = far.center().x
+        rect(top, "M1", far.left, far.bottom - 1.8, far.right, far.top)
+        stack(top, "M1", "TM2", x - 2.0, far.bottom - 1.8, x + 2.0, far.top)
+        rect(top, "TM2", x - 1.0, rails.bottom, x + 1.0, far.top)
+
+    # ground the shared resistor, the switch, the sinks, the tail resistor and the buffer's sink
+    stack(top, "M1", "TM1", shared.left - 1.5, shared.bottom, shared.right, shared.top)
+    rect(top, "TM1", shared.left - 1.5, rails.bottom, shared.right, shared.top)
+    stack(top, "M2", "TM1", switch_source.left, switch_source.bottom, switch_source.left + 3.0, switch_source.top)
+    rect(top, "TM1", switch_source.left, rails.bottom, switch_source.left + 3.0, switch_source.top)
+    ground = rect(top, "M2", SINK_X + 7.6, rails.top - 0.5, SINK_X + 8.2, sources[0].top)
+    for source in sources:
+        rect(top, "M2", source.left, source.bottom, ground.right, source.top)
+    stack(top, "M2", "TM1", ground.right - 2.0, rails.bottom, ground.right, rails.top)
+    tail_ground = buffer_ports["gnd"]
+    stack(top, "M3", "TM1", tail_ground.left, tail_ground.bottom, tail_ground.right, tail_ground.top)
+    rect(top, "TM1", tail_ground.left, rails.bottom, tail_ground.left + 2.0, tail_ground.top)
+    sink_source = buffer_ports["sink"]
+    stack(top, "M2", "TM1", sink_source.left, sink_source.bottom - 0.6, sink_source.left + 2.0, sink_source.top)
+    rect(top, "TM1", sink_source.left, rails.bottom, sink_source.left + 2.0, sink_source.top)
+
+    # bring iref up the right of the gm pair to the sinks' gates and up to the buffer's sink
+    riser = rect(top, "M2", SINK_X + 8.5, level["iref"], SINK_X + 9.1, gates[0].top + 0.15)
+    via_array(top, "M2", riser.left, level["iref"], riser.right, level["iref"] + 0.8)
+    for gate in gates:
+        rect(top, "M1", gate.right, gate.bottom, riser.right, gate.top)
+        stack(top, "M1", "M2", riser.left, gate.bottom - 0.15, riser.right, gate.top + 0.15)
+    gate = buffer_ports["kgate"]
+    stack(top, "M1", "M4", gate.left, gate.bottom, gate.right, gate.top)
+    rect(top, "M4", gate.left, level["iref"], gate.right, gate.top)
+    stack(top, "M3", "M4", gate.left, level["iref"], gate.right, level["iref"] + 0.8)
+
+    # bring mode up to the switch's gate and tbias up to the tail bases
+    stack(top, "M1", "M4", switch_gate.left, switch_gate.bottom, switch_gate.right, switch_gate.top)
+    rect(top, "M4", switch_gate.left, level["mode"], switch_gate.right, switch_gate.top)
+    stack(top, "M3", "M4", switch_gate.left, level["mode"], switch_gate.right, level["mode"] + 0.8)
+    spine = buffer_ports["tbias"]
+    rect(top, "M4", spine.left, level["tbias"], spine.right, spine.bottom)
+    stack(top, "M3", "M4", spine.left, level["tbias"], spine.right, level["tbias"] + 0.8)
+
+    # bring the IF bases down to the bottom edge
+    for n, (net, spine) in enumerate(gm_ports["spines"].items()):
+        spine = spine.moved(shift)
+        rect(top, "M2", spine.left, south, spine.right, spine.top)
+        label(top, "M2", net, spine.center().x, south + 0.5 + 1.5 * n)
+
+    # label the LO inputs at the left edge
+    for net in ("lip", "lin"):
+        track = buffer_ports[net]
+        label(top, "M3", net, track.left + 0.5, track.center().y)
     return top
 
 
@@ -689,7 +932,7 @@ def main():
 
     print("drawing the bias block")
     bias = draw_bias(layout)
-    print("drawing the gm pair, quad and LO buffer")
+    print("drawing the quad, gm pair and LO buffer")
     top = core(bias)
     box = top.dbbox()
     os.makedirs(os.path.join("build", "layout"), exist_ok=True)

@@ -30,8 +30,9 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "2.0")
-    view.load_layout(SOURCE, False)
-    layout = view.cellview(0).layout()
+    layout = db.Layout()
+    layout.read(SOURCE)
+    view.show_layout(layout, False)
     view.select_cell(layout.cell("upmixer_core").cell_index(), 0)
     view.max_hier()
     view.clear_layers()
@@ -45,8 +46,12 @@ def main():
         properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
 
-    # show the ports' labels; the gm emitters' names on Metal2 would crowd the plot
-    for number in (30, 50, 126, 134):
+    # drop the gm emitters' names, which would crowd the plot, and show the ports' labels
+    top = layout.cell("upmixer_core")
+    names = top.shapes(layout.layer(10, 25))
+    for shape in [shape for shape in names.each() if shape.is_text() and shape.text_string.startswith("xgm/")]:
+        names.erase(shape)
+    for number in (10, 30, 50, 126, 134):
         properties = lay.LayerPropertiesNode()
         properties.source = f"{number}/25@1"
         properties.frame_color = 0x000000

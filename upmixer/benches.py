@@ -13,8 +13,8 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 
 # IF drive steps in dBm, past input P1dB + 3 dB in each mode
 COMPRESSION_LEVELS = {
-    0: (-30, -25, -20, -16, -13, -11, -10, -9, -8, -7, -6, -5, -4, -3),
-    1: (-30, -25, -20, -14, -10, -8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2),
+    0: (-30, -20, -14, -11, -10, -9, -8, -7, -6, -5, -4),
+    1: (-30, -20, -12, -9, -8, -7, -6, -5, -4, -3, -2, -1),
 }
 
 
@@ -46,7 +46,7 @@ set wr_vecnames
 foreach level {steps}
   alterparam pif=$level
   reset
-  tran 0.25p 4n 0 0.25p
+  tran 0.25p 2.4n 0 0.25p
   set name = compression_mode{mode}_{{$level}}.txt
   wrdata $name {nodes}
   destroy all

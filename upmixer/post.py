@@ -24,23 +24,27 @@ GRID = 50e6
 BAND = (0.1e9, 1.25e9)
 REJECT = (2.5e9, 3.75e9)
 
-# every npn13G2 as (instance, collector, emitter) in the core; nets on the core's ports
-# are probed outside it
+# every npn13G2 as (its current, collector, emitter), named as in the extracted core. The
+# current is the sum of the listed devices' collector currents, or a net's voltage where
+# it is proportional (only ratios of currents are used). The extraction merges each quad
+# switch into one device and renumbers it, so a quad switch takes its gm side as a bound.
+# It renumbers the two tail devices too, whose current is read across their emitter
+# resistor.
 PORTS = {"outp", "outn", "qbp", "qbn", "vbgm"}
-DEVICES = {f"gm.q{side}{letter}": (f"xgm.xq{side}{letter}", collector, f"xgm.e{side}{letter}")
-           for side, collector in ((1, "gcp"), (2, "gcn")) for letter in "abcdefghijklmnopqrst"}
-DEVICES |= {f"quad.q{switch}{letter}": (f"xquad.xq{switch}{letter}", collector, emitter)
-            for switch, collector, emitter in ((1, "outp", "gcp"), (2, "outn", "gcp"), (3, "outn", "gcn"), (4, "outp", "gcn"))
-            for letter in "abcd"}
+GM_LETTERS = "abcdefghijklmnopqrst"
+GM_SIDES = {1: "gcp", 2: "gcn"}
+DEVICES = {f"gm.q{side}{letter}": ((f"xgm_xq{side}{letter}",), collector, f"xgm_e{side}{letter}")
+           for side, collector in GM_SIDES.items() for letter in GM_LETTERS}
+DEVICES |= {f"quad.q{switch}": (tuple(f"xgm_xq{side}{letter}" for letter in GM_LETTERS), collector, GM_SIDES[side])
+            for switch, collector, side in ((1, "outp", 1), (2, "outn", 1), (3, "outn", 2), (4, "outp", 2))}
 DEVICES |= {
-    "buffer.q1": ("xbuffer.xq1", "qbn", "xbuffer.t"),
-    "buffer.q2": ("xbuffer.xq2", "qbp", "xbuffer.t"),
-    "buffer.qt1": ("xbuffer.xqt1", "xbuffer.t", "xbuffer.et"),
-    "buffer.qt2": ("xbuffer.xqt2", "xbuffer.t", "xbuffer.et"),
-    "bias.qa": ("xbias.xqa", "xbias.qa", "0"),
-    "bias.qb": ("xbias.xqb", "xbias.cb", "xbias.eb"),
-    "bias.qr": ("xbias.xqr", "tbias", "xbias.er"),
-    "bias.qrep": ("xbias.xqrep", "vbgm", "xbias.erep"),
+    "buffer.q1": (("xbuffer_xq1",), "qbn", "xbuffer_t"),
+    "buffer.q2": (("xbuffer_xq2",), "qbp", "xbuffer_t"),
+    "buffer.qt": (("v:xbuffer_et",), "xbuffer_t", "xbuffer_et"),
+    "bias.qa": (("xbias_xqa",), "xbias_qa", "0"),
+    "bias.qb": (("xbias_xqb",), "xbias_cb", "xbias_eb"),
+    "bias.qr": (("xbias_xqr",), "tbias", "xbias_er"),
+    "bias.qrep": (("xbias_xqrep",), "vbgm", "xbias_erep"),
 }
 
 
@@ -56,6 +60,11 @@ def collector_current(instance):
     return f"@q.xdut.xcore.{instance}.qnpn13g2[ic]"
 
 
+def device_current(columns, name):
+    return sum(columns[voltage(source[2:])] if source.startswith("v:") else columns[collector_current(source)]
+               for source in DEVICES[name][0])
+
+
 TRANSISTORS = {name: (voltage(collector), voltage(emitter)) for name, (_, collector, emitter) in DEVICES.items()}
 
 
@@ -65,7 +74,7 @@ def probe_nodes():
 
 
 def probe_currents():
-    return [collector_current(instance) for instance, _, _ in DEVICES.values()]
+    return sorted({collector_current(source) for sources, _, _ in DEVICES.values() for source in sources if not source.startswith("v:")})
 
 
 MODES = {0: "lp", 1: "hl"}
@@ -116,11 +125,11 @@ def conversion(folder):
         # quad drive, supply power and LO buffer tail
         drive = columns["v(xdut.qbp)"] - columns["v(xdut.qbn)"]
         figures[f"lo_swing_{mode}_v"] = abs(measure.tone(time, drive, LO_FREQ, *WINDOW))
+        level = (columns["v(xdut.qbp)"] + columns["v(xdut.qbn)"]) / 2
+        figures[f"quad_base_drop_{mode}_v"] = window_mean(time, columns["v(vcc)"] - level, *WINDOW)
         figures[f"power_{mode}_mw"] = 1e3 * window_mean(time, -columns["i(vcc)"] * columns["v(vcc)"], *WINDOW)
-        tails = [name for name in columns if name.endswith("qnpn13g2[ic]")]
-        if len(tails) != 2:
-            raise measure.MeasureError(f"expected the two LO buffer tail currents, found {tails}")
-        figures[f"lo_tail_{mode}_ma"] = 1e3 * sum(window_mean(time, columns[name], *WINDOW) for name in tails)
+        pair = [collector_current(instance) for instance in ("xbuffer_xq1", "xbuffer_xq2")]
+        figures[f"lo_tail_{mode}_ma"] = 1e3 * sum(window_mean(time, columns[name], *WINDOW) for name in pair)
     figures["cg_min_db"] = min(figures["cg_lp_db"], figures["cg_hl_db"])
     for name, value in figures.items():
         report(name, value)
@@ -190,9 +199,9 @@ def compression(folder):
         steps = []
         for path in paths:
             columns = read_with_ground(path)
-            drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, WINDOW)
+            drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, SHORT_WINDOW)
             devices = device_vce(columns)
-            steps.append((drive, output_dbm(columns, RF_FREQ, WINDOW), devices, *largest(devices)))
+            steps.append((drive, output_dbm(columns, RF_FREQ, SHORT_WINDOW), devices, *largest(devices)))
         steps.sort(key=lambda step: step[0])
         drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
         for drive, output, _, vce, name in steps:
@@ -245,7 +254,7 @@ def powerup(folder):
         # operating currents once IREF and the supply have settled
         present = runs["present"]
         final = present["time"] >= present["time"][-1] - POWERUP_FINAL
-        operating = {name: present[collector_current(instance)][final].mean() for name, (instance, _, _) in DEVICES.items()}
+        operating = {name: device_current(present, name)[final].mean() for name in DEVICES}
 
         for case, columns in runs.items():
             time = columns["time"]
@@ -254,7 +263,7 @@ def powerup(folder):
             stress = {}
             for name, (collector, emitter) in TRANSISTORS.items():
                 vce = columns[collector] - columns[emitter]
-                current = columns[collector_current(DEVICES[name][0])]
+                current = device_current(columns, name)
                 high = vce > VCE_LIMIT
                 stress[name] = 100 * max(current[high].max(), 0.0) / operating[name] if high.any() else 0.0
                 peak = vce.argmax()

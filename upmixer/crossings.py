@@ -17,7 +17,7 @@ TABLE = OUT / "crossings.rst"
 
 CROSSINGS = ("cold_high", "hot_low", "ss_bcs", "ff_wcs")
 BENCHES = ("mode_pin", "powerup", "conversion", "if_response")
-WORKERS = 2
+WORKERS = 3
 
 # benches that already run both modes side by side, one ngspice each
 SIDE_BY_SIDE = ("powerup",)

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each note records a design failure met while building the mixer, with its
-cause and the fix. Figures name the run that made them. Every figure here is
-from the schematic, simulated by ``signoff sim signoff/upmixer.toml BENCH
---corner tt`` unless another corner is named.
+cause and the fix. Figures name the run that made them. Figures are from
+the schematic, simulated by ``signoff sim signoff/upmixer.toml BENCH
+--corner tt`` with ``--schematic`` or before the core was drawn, unless a
+note says that they come from the extracted layout or another corner.
 
 LO isolation below 25 dB with mismatch
 --------------------------------------
@@ -39,7 +40,9 @@ LO buffer base level too high
 
 The first VBLO resistor was drawn 1 um wide for a 1.4 kohm value that needs
 0.5 um at the same length, so VBLO sat 0.36 V below VCC instead of 0.7 V.
-The resistor is now 0.5 um wide and the drop is 0.70 V at 0.5 mA.
+The resistor was redrawn 0.5 um wide and the drop was 0.70 V at 0.5 mA.
+It is now two 1 um halves in series, for the contact current limit (see
+Current density below).
 
 Output network tuning
 ---------------------
@@ -82,11 +85,366 @@ high-linearity mode and 0.05 V in low-power mode. The same compression run
 gave a largest V_CE of 1.514 V at the fast corner. The quad headroom at the
 low end stays above 0.6 V, as the headroom check in the datasheet shows.
 
-Bias resistor current density
------------------------------
+LO isolation short of the 30 dB design target
+---------------------------------------------
 
-The R3_CMC model of rsil prints a debug warning that the current density in
-the shared gm emitter resistors exceeds its jmax. The kit's model card sets
-no jmax, so the figure is the model's default, not a layout rule of the
-kit. The widths of the emitter and shared resistors must be set from the
-kit's current-density rules when the core is drawn.
+The design target on the extracted core is 30 dB in the worst of the 20
+locked samples, 5 dB over the row, because leakage from random mismatch is
+close to Rayleigh-distributed and the worst of 20 sits far below the median.
+With ten Nx 1 gm devices a side (30 ohm each) and the quad split into
+sixteen Nx 2 devices, the ``isolation`` bench gave 26.7 dB in the worst
+sample (high-linearity mode).
+
+To find the dominant leak, one device at a time was made 10 % larger in a
+copy of the nominal deck (high-linearity mode, no mismatch otherwise). One
+gm device gave 47.8 dB, one quad device 58.8 dB, and one LO buffer device
+no measurable leak. Summed in power over the instances, the gm pair gives
+about 35 dB at one sigma and the quad about 47 dB, so the gm pair's current
+offset, commuted by the quad, dominates. Its input-referred offset does not
+depend on the emitter degeneration, only on the number of instances.
+
+Each side is now twenty Nx 1 devices with their own 60 ohm emitter
+resistors, which keeps G and the device count of the quad unchanged. The
+same run gave 33.4 dB in the worst sample, and 32.3 dB after the bias
+changes below.
+
+Note that signoff's extraction writes the four parallel Nx 2 devices of
+each quad switch as one Nx 8 device, so the samples on the extracted core
+draw one area per switch instead of four. The quad then leaks about 6 dB
+more than drawn, and the figure on the extracted core is pessimistic.
+
+Stress at power-up with a late reference
+----------------------------------------
+
+The ``powerup`` bench now logs every collector current beside its V_CE and
+prints the largest current carried above 1.6 V as a share of the device's
+operating current. With IREF 1 us after the supply at the fast corner, the
+first version gave 61 % in the PTAT device, 13 to 16 % in the LO buffer
+tail and 1.1 % in the gm pair (high-linearity mode). Each device started
+to conduct while its collector still sat at its unbiased level near VCC.
+
+- The PTAT device's collector was the diode of a pMOS mirror, which sits
+  one threshold below VCC until current flows. An hv nMOS cascode, biased
+  one V_GS over the unit diode, now holds it near V_BE.
+- Without IREF the bases of the gm pair, the LO tail and the PTAT device
+  had 50 kohm or less to ground at all. A detector (an 80 kohm rhigh
+  against a mirror of the IREF diode) now holds them at ground through hv
+  nMOS switches until IREF is above about 30 %. The switches are 184 ohm
+  at the fast corner and 153 ohm at the slow one, so the gm bases see
+  0.23 kohm (with the IF network's 50 ohm) and the tail and PTAT bases
+  0.18 kohm.
+- The gm bases are released through a 200 kohm and 0.6 pF delay, about
+  200 ns after the others, so the quad bases have dropped before the gm
+  pair conducts.
+- The LO buffer's emitters floated one small V_BE below VBLO with the tail
+  off, so the tail's collector sat 0.8 V above its operating level. A
+  200 uA keep-alive sink mirrored from IREF now sets them before the tail
+  starts.
+
+The ``powerup`` bench then gave 0.003 % or less in every case and both
+modes at the fast corner, and at the four crossings.
+
+gm current set low by its own base current
+------------------------------------------
+
+After the split into forty devices the pair carried 8.9 mA in low-power
+mode instead of 10 mA. The replica diode shares VBGM with the forty gm
+bases, so their base current is taken from the replica's mirror current.
+The mirror now gives 0.275 mA, of which the pair's base current takes a
+tenth, and ``mode_pin`` gives about 10 and 20 mA.
+
+Gain lost to the first drawing
+------------------------------
+
+The first drawing of the core placed the gm pair in two modules below the
+quad and ran the quad bases about 100 um to the left edge, where the LO
+tank attaches. Extracted, it put 119 fF on each gm collector net, 57 fF on
+each quad base and 44 fF on each quad collector, against the 6 to 10 fF
+that the schematic had estimated. ``conversion`` at the typical corner on
+that extracted core gave 1.42 dB in low-power mode and 0.88 dB in
+high-linearity mode, and the quad drive fell to 0.18 V.
+
+The core was drawn again with the gm pair directly under the quad, the RF
+nets on TopMetal1 and TopMetal2 away from other metal, the LO buffer beside
+the quad and the quad base ports at the top edge above it. ``python3
+layout/wiring.py`` gives 40.5 and 41.2 fF on the gm collectors, 24 fF on
+the quad bases, 18 fF on the quad collectors and 39 fF on the gm bases.
+The area fell from 51 200 to 37 300 um2.
+
+The LO tank and the balun's primary capacitor were then tuned on copies of
+the ``conversion`` deck with the extracted core at the typical corner. The
+best gain came with a 40 pH tank and 18 fF across the primary, where the
+schematic had needed 60 pH and 32 fF. ``signoff sim signoff/upmixer.toml
+conversion --corner tt,slow,fast`` on the extracted core of commit c1d3b40
+gave 6.04 dB (tt), 6.04 dB (slow) and 5.71 dB (fast) in low-power mode.
+
+An earlier sweep on the schematic had moved the tank from 60 to 45 pH,
+because the 5 um rsil loads that the current limit asks for (see below)
+and the split quad had lowered the quad drive at the slow corner to
+0.21 V.
+
+LO isolation on the extracted core
+----------------------------------
+
+``isolation`` with the 20 locked samples on the extracted core of commit
+c1d3b40 gave 28.6 dB in the worst sample, against 32.3 dB on the schematic.
+The row is met, but the 30 dB design target is not. Without mismatch the
+extracted core gives 69 dB, so the drawing adds no systematic leak. The
+difference comes from the extraction, which writes the four parallel Nx 2
+devices of each quad switch as one Nx 8 device and so draws one mismatch
+per switch instead of four, and from the other draw order of the samples.
+The figure is therefore pessimistic for the quad as drawn. A copy of the
+extracted netlist with each merged device split back into its four Nx 2
+devices, simulated through signoff's ``extracted`` key in a scratch
+configuration (``isolation`` at the typical corner, the 20 locked samples,
+commit b452a32), gave 30.2 dB in the worst sample, which meets the design
+target.
+
+Compression bench time on the extracted core
+--------------------------------------------
+
+On the extracted core one drive step of ``compression`` took about 1.4 min,
+so a mode of 16 steps took about 22 min a corner even with the modes side
+by side. The figures of the 4 ns steps, read over the first two IF periods
+after 0.8 ns instead of 1.6 to 4.0 ns, agreed within 0.003 dB at every
+step of both modes (extracted core, typical corner). The steps now end at
+2.4 ns, and each mode has 11 or 12 steps, still past input P1dB + 3 dB.
+
+Power-up current read on the wrong device
+-----------------------------------------
+
+The extraction renumbers the two LO tail devices, so the first extracted
+``powerup`` run bounded the tail current by the LO buffer pair's. The pair
+also carries the 200 uA keep-alive sink, which flows before the tail
+starts, and the bound reported 1.42 % above 1.6 V at the fast corner. The
+tail current is now read across its emitter resistor, and the same run
+data gave 0.003 %.
+
+Crossings of the corner ranges
+------------------------------
+
+The locked corners pair low supply with cold and high supply with hot, and
+move the passives and bipolars with the MOS process. ``make crossings``
+runs the block benches at four crossings: cold_high (slow corner at
+2.6 V), hot_low (fast corner at 2.2 V), ss_bcs (ss MOS with bcs resistors,
+capacitors and bipolars, 2.2 V, -40 C) and ff_wcs (ff MOS with wcs
+passives and bipolars, 2.6 V, 85 C). The run below is ``python3 -m
+upmixer.crossings`` on the extracted core of commit b452a32 (the work tree
+differed only in documents), 16 runs in 35 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - cold_high
+     - hot_low
+     - ss_bcs
+     - ff_wcs
+   * - mode_pin
+     - mode_low
+     - at most 14
+     - 10.141 met
+     - 9.6427 met
+     - 9.8786 met
+     - 9.3915 met
+   * - mode_pin
+     - mode_open
+     - at most 14
+     - 10.141 met
+     - 9.6427 met
+     - 9.8786 met
+     - 9.3915 met
+   * - mode_pin
+     - mode_high
+     - at least 14
+     - 20.353 met
+     - 19.599 met
+     - 20.019 met
+     - 18.803 met
+   * - powerup
+     - powerup_vce
+     - at most 1.6
+     - 1.3168 met
+     - 1.1318 met
+     - 1.2095 met
+     - 1.3751 met
+   * - powerup
+     - powerup_stress_present
+     - at most 1
+     - 0 met
+     - 0 met
+     - 0 met
+     - 0 met
+   * - powerup
+     - powerup_stress_late
+     - at most 1
+     - 0.0037111 met
+     - 0.0026443 met
+     - 0.00036885 met
+     - 0.090702 met
+   * - powerup
+     - powerup_stress_absent
+     - at most 1
+     - 0.0037127 met
+     - 0.0026441 met
+     - 1.6808e-05 met
+     - 0.0040719 met
+   * - powerup
+     - powerup_no_reference
+     - at most 100
+     - 2.761 met
+     - 1.7097 met
+     - 1.8401 met
+     - 3.4787 met
+   * - conversion
+     - function_tt
+     - at least -3
+     - 6.2269 met
+     - 5.5559 met
+     - 8.7299 met
+     - 2.7334 met
+   * - conversion
+     - function
+     - at least -3
+     - 6.2269 met
+     - 5.5559 met
+     - 8.7299 met
+     - 2.7334 met
+   * - conversion
+     - cg_lp
+     - at least -3
+     - 6.2269 met
+     - 5.5559 met
+     - 8.7299 met
+     - 2.7334 met
+   * - conversion
+     - power_hl
+     - at most 75
+     - 75.875 missed
+     - 65.218 met
+     - 65.49 met
+     - 71.482 met
+   * - conversion
+     - cg_lp_stretch
+     - at least 2 (stretch)
+     - 6.2269 met
+     - 5.5559 met
+     - 8.7299 met
+     - 2.7334 met
+   * - conversion
+     - lo_tail_grounded_source
+     - at least 3
+     - 5.8691 met
+     - 6.9573 met
+     - 6.7207 met
+     - 5.7072 met
+   * - if_response
+     - if_reject_2g5
+     - at least 5
+     - 7.2198 met
+     - 5.6024 met
+     - 5.6004 met
+     - 7.2061 met
+   * - if_response
+     - if_flatness
+     - at most 2
+     - 1.6582 met
+     - 1.1155 met
+     - 1.1038 met
+     - 1.657 met
+   * - if_response
+     - if_monotonic
+     - at most 0.1
+     - 0 met
+     - 0.0048435 met
+     - 0.0067472 met
+     - 0 met
+   * - if_response
+     - if_reject_3g75
+     - at least 12 (stretch)
+     - 13.832 met
+     - 11.563 missed
+     - 11.551 missed
+     - 13.825 met
+
+Every row of the specification holds where it is specified. Two figures
+pass their limit only at the corners the specification names. Supply power
+in high-linearity mode reaches 75.9 mW at cold_high, against the 75 mW
+that is specified at the typical corner alone, because the supply is
+2.6 V. The 3.75 GHz rejection, a stretch row at the typical corner, reads
+11.6 dB at the two crossings with bcs capacitors. The gain is lowest at
+ff_wcs (2.73 dB), where the slow bipolars run hot, and still 5.7 dB above
+the row.
+
+Current density
+---------------
+
+The limits are those of the SG13G2 Process Specification. Rsil has no
+limit of its own and is limited by its contacts (section 2.7), which carry
+0.3 mA each (section 2.15). Its PCell ends in a contact bar 0.14 um shorter
+than the width. The bar is counted here as the square contacts it
+replaces at the minimum pitch of 0.34 um. Rppd carries 1.2 mA/um of width
+(section 2.8) and rhigh 0.6 mA/um (section 2.9). The largest currents in
+the table come from the ``conversion`` and ``mode_pin`` runs at the fast
+corner and the crossings on the schematic (22.2 mA in the gm pair, 6.9 mA
+in the LO tail), with the high-linearity split between the shared resistor
+and the switched leg taken from their resistances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Width (um)
+     - Contacts
+     - Limit (mA)
+     - Largest current (mA)
+   * - gm emitter (XRE, forty)
+     - 1
+     - 3
+     - 0.9
+     - 0.55
+   * - shared gm emitter (XRCM)
+     - 20
+     - 58
+     - 17.4
+     - 13.7
+   * - high-linearity leg (XRHL)
+     - 12
+     - 35
+     - 10.5
+     - 8.5
+   * - LO buffer load (XRL1, XRL2)
+     - 5
+     - 14
+     - 4.2
+     - 3.6
+   * - LO tail emitter (XRET)
+     - 10
+     - 29
+     - 8.7
+     - 7.2
+   * - VBLO (XRVB1, XRVB2)
+     - 1
+     - 3
+     - 0.9
+     - 0.5
+   * - gm replica (XRER1, XRCMR, XRHLR)
+     - 1
+     - 3
+     - 0.9
+     - 0.6
+   * - balun centre-tap feed (XRCT)
+     - 30
+     - 88
+     - 26.4
+     - 23
+
+The other rsil resistors carry 0.3 mA or less at widths of 1 um or more.
+The rppd terminations carry only the gm base current, and the rhigh
+resistors carry 30 uA or less. The kit's layout rules give no current
+limits, so the metal limits are also taken from section 2.15: Metal1
+1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um,
+0.4 mA per Via1 to Via4 and 1.4 mA per TopVia1. The drawing script sizes
+the 10 to 20 mA wires to these and gives the reason beside each width.

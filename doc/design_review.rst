@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the mixer was reviewed before any circuit work by reviewers who
-had only the requirements and the plan. Each finding below was shown with a
-concrete failing case, and the plan was fixed before the first circuit was
-drawn. A second reading of the plan added the case R11. No limit of the
-specification was eased.
+The plan of the mixer was reviewed against the requirements before any
+circuit work. Each finding below was shown with a concrete failing case, and
+the plan was fixed before the first circuit was drawn. A second reading of
+the plan added the case R11, and a review of the first circuit added R12 to
+R16. No limit of the specification was eased.
 
 The last column names the bench or run that covers each finding. Benches are
 run by ``signoff run signoff/upmixer.toml`` in CI at the typical, slow and
@@ -38,9 +38,8 @@ fast corners unless a row names fewer.
        the drop is PTAT and independent of the resistor corner. The shared
        gm emitter resistor is switched with the mode.
      - ``compression`` at all corners, both modes, to iP1dB + 3 dB (row
-       vce_max). The crossings cold at 2.6 V and hot at 2.2 V are not run
-       yet. They are run with the other crossings when the corners are
-       closed, and stand in the pending list until then.
+       vce_max), and the block benches at the crossings cold at 2.6 V and
+       hot at 2.2 V (``make crossings``, recorded in the design notes)
    * - DR3
      - high
      - The collector swing counted only the upper sideband. Both sidebands
@@ -89,8 +88,9 @@ fast corners unless a row names fewer.
      - With IREF absent or late, a resistor keep-alive pulls current through
        the quad while the gm bases float, and a gm transistor sits at 1.6
        to 1.9 V with its base open.
-     - The keep-alive is mirrored from IREF, VBGM has a 50 kohm path to
-       ground, and the datasheet requires IREF whenever VCC is above 1 V.
+     - The keep-alive is mirrored from IREF and VBGM has a 50 kohm path to
+       ground. R12 replaced the requirement that IREF be present whenever
+       VCC is above 1 V.
      - ``powerup`` at the fast corner with IREF ramped with the supply,
        absent and 1 us late, every V_CE logged (rows powerup_vce,
        powerup_no_reference)
@@ -99,17 +99,71 @@ fast corners unless a row names fewer.
      - An rsil termination falls to 34 ohm per leg at the slow corner and
        cold, and 2.5 GHz rejection drops to 4.9 dB.
      - The termination is rppd.
-     - ``if_response`` at every corner. The passives-against-transistors
-       crossings are not run yet. They are run when the corners are closed,
-       and stand in the pending list until then.
+     - ``if_response`` at every corner, and at the passives-against-
+       transistors crossings (``make crossings``, recorded in the design
+       notes)
    * - R11
      - high
      - Every binding row sits in a configuration that simulates the
        schematic core. A drawn core with unequal LO wiring could pass DRC,
        LVS and its own row while the isolation bench still runs the
        symmetric schematic.
-     - Once the core is drawn, every mixer bench includes the core
-       extracted from the current GDS and fails when that netlist is
-       missing or the schematic core is loaded.
-     - Not built yet, because the core is not drawn. The rule stands in the
-       pending list under the layout item and is built with the drawn core.
+     - ``signoff/upmixer.toml`` names the drawn core as the layout of
+       ``upmixer_core``, so signoff drops the decks' copies of the
+       schematic core and simulates the netlist extracted from the current
+       GDS in every row. A missing layout or a failed match fails the run.
+     - Every row of ``signoff run signoff/upmixer.toml``, which reports
+       the configured (extracted) netlist for each figure
+   * - R12
+     - high
+     - With IREF absent or 1 us late at the fast corner, nothing pulled
+       the quad bases down, the gm pair sat at 2.2 V with 50 kohm from base
+       to ground, and the ``powerup`` rows read only the case with IREF
+       present.
+     - The bench logs every collector current beside its V_CE. The PTAT
+       device is cascoded, a detector on the IREF mirror holds the gm,
+       tail and PTAT bases at ground through hv nMOS switches until IREF
+       flows, the gm bases are released about 200 ns later, and a 200 uA
+       keep-alive sink sets the LO buffer's emitters before the tail
+       starts.
+     - ``powerup`` at the fast corner, both modes, IREF with the supply,
+       absent and late (rows powerup_stress_present, powerup_stress_late,
+       powerup_stress_absent, powerup_no_reference), and at the four
+       crossings in ``make crossings``
+   * - R13
+     - medium
+     - The gm emitter resistors carried about 1.7 mA per um of width and
+       the shared one up to 2.5 mA/um, and the rsil model warned of its
+       default jmax.
+     - Every resistor and the 10 to 20 mA wires are sized to the current
+       limits of the SG13G2 Process Specification (sections 2.8, 2.9 and
+       2.15). The figures are in the design notes.
+     - LVS of the drawn core (``signoff run signoff/core.toml``), which
+       compares every resistor's width and length
+   * - R14
+     - high
+     - IF flatness, 2.5 GHz rejection, LO isolation and V_CE had thin
+       margins on the schematic, and the worst of 20 LO isolation samples
+       sits well below the median.
+     - Forty Nx 1 gm devices with their own emitter resistors and sixteen
+       Nx 2 quad devices average the kit's per-instance mismatch. The
+       design target is 30 dB in the worst of the 20 locked samples on the
+       extracted core.
+     - ``isolation`` with 20 samples and ``if_response`` at every corner
+       on the extracted core
+   * - R15
+     - medium
+     - ``compression`` ran 30 transients in one ngspice process, about
+       6.5 min a corner.
+     - ``compression`` and ``powerup`` are command benches that run one
+       ngspice deck a mode side by side.
+     - The CI wall time on a clean clone, given in the closing figures of
+       the design notes
+   * - R16
+     - low
+     - The datasheet said that the quad base drop does not follow the
+       resistor corner, and the mode switch's comment gave 2 ohm on.
+     - The datasheet gives the drop at the corners and crossings from the
+       ``conversion`` bench (figure quad_base_drop), and the comment gives
+       the switch's 9 ohm.
+     - ``conversion`` at every corner and at the crossings

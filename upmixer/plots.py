@@ -62,16 +62,17 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m upmixer.plots")
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run, as build/signoff/upmixer/spec")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--netlist", default="extracted core", help="what the run simulated, for the plots' metadata")
     options = parser.parse_args(argv)
 
     # conversion gain against IF
     gains = {mode: (freqs / 1e9, values) for mode, (freqs, values) in if_gains(options.run / "if_response" / options.corner).items()}
     draw(gains, "IF frequency (GHz)", "SSB conversion gain (dB)", "Conversion gain to the upper sideband",
-         "if_response.png", f"schematic, if_response bench at {options.corner}")
+         "if_response.png", f"{options.netlist}, if_response bench at {options.corner}")
 
     # output power against drive
     draw(compression_curves(options.run / "compression" / options.corner), "available IF power (dBm)", "output power at 91.25 GHz (dBm)",
-         "Compression", "compression.png", f"schematic, compression bench at {options.corner}")
+         "Compression", "compression.png", f"{options.netlist}, compression bench at {options.corner}")
 
 
 if __name__ == "__main__":

@@ -14,36 +14,39 @@ The IF input network is a doubly terminated second-order Butterworth low-pass wh
 
 ## Results
 
-The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commit b29a962, over the typical, slow and fast corners. Every figure comes from the schematic (transistors with estimated wire loads). The core is not drawn yet, so no figure comes from an extracted layout, and the model row is not measured.
+The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commit b452a32, over the typical, slow and fast corners. Every figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. The model row is not measured, because the Verilog-A model is not built yet. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit up-converts, both modes, typical corner | at least -3 | 3.8974 | dB | tt | 3.8974 | 3.8974 | met on the schematic |
-| Whole circuit up-converts, both modes, every corner | at least -3 | 3.5013 | dB | slow | 3.5013 | 3.8974 | met on the schematic |
-| SSB conversion gain, low-power mode | at least -3 | 3.5013 | dB | slow | 3.5013 | 3.8974 | met on the schematic |
-| Output 1 dB compression, high-linearity mode | at least -4 | -2.711 | dBm | slow | -2.711 | -0.30227 | met on the schematic |
-| High-linearity OP1dB above low-power OP1dB | at least 3 | 5.0035 | dB | tt | 5.0035 | 5.0035 | met on the schematic |
-| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.4313 | dB | fast | 5.4313 | 7.0992 | met on the schematic |
-| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.63 | dB | slow | 1.1284 | 1.63 | met on the schematic |
-| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 27.176 | dB | tt sample 9 | 27.176 | 61.555 | met on the schematic |
-| Supply power, high-linearity mode | at most 75 | 67.576 | mW | tt | 67.576 | 67.576 | met on the schematic |
-| Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5145 | V | fast | 1.4682 | 1.5145 | met on the schematic |
+| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0399 | dB | tt | 6.0399 | 6.0399 | met |
+| Whole circuit up-converts, both modes, every corner | at least -3 | 5.7132 | dB | fast | 5.7132 | 6.0399 | met |
+| SSB conversion gain, low-power mode | at least -3 | 5.7132 | dB | fast | 5.7132 | 6.0399 | met |
+| Output 1 dB compression, high-linearity mode | at least -4 | -2.099 | dBm | slow | -2.099 | 0.17701 | met |
+| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.5103 | dB | tt | 4.5103 | 4.5103 | met |
+| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.5988 | dB | fast | 5.5988 | 7.227 | met |
+| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6616 | dB | slow | 1.1168 | 1.6616 | met |
+| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.0063693 | dB | fast | 0 | 0.0063693 | met |
+| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.631 | dB | tt sample 18 | 28.631 | 50.063 | met |
+| Supply power, high-linearity mode | at most 75 | 70.117 | mW | tt | 70.117 | 70.117 | met |
+| Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5452 | V | fast | 1.4816 | 1.5452 | met |
 | Verilog-A model against transistors on conversion gain, worse mode | at most 1 |  | dB |  |  |  | not measured |
-| SSB conversion gain, low-power mode (stretch) | at least 2 | 3.8974 | dB | tt | 3.8974 | 3.8974 | met on the schematic (stretch) |
-| Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.65 | dB | tt | 12.65 | 12.65 | met on the schematic (stretch) |
-| gm pair current, MODE at 0 V (low power near 10 mA, high linearity near 20 mA) | at most 14 | 9.4122 | mA | fast | 9.2683 | 9.4122 | met on the schematic |
-| gm pair current, MODE open | at most 14 | 9.4122 | mA | fast | 9.2683 | 9.4122 | met on the schematic |
-| gm pair current, MODE at VCC | at least 14 | 18.233 | mA | slow | 18.233 | 18.939 | met on the schematic |
-| LO buffer tail current with a ground-referenced LO source | at least 3 | 5.5863 | mA | slow | 5.5863 | 6.9779 | met on the schematic |
-| Largest V_CE of any npn13G2, supply and IREF ramped together | at most 1.6 | 1.3284 | V | fast | 1.3284 | 1.3284 | met on the schematic |
-| Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 22.678 | uA | fast | 22.678 | 22.678 | met on the schematic |
+| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0399 | dB | tt | 6.0399 | 6.0399 | met (stretch) |
+| Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.781 | dB | tt | 12.781 | 12.781 | met (stretch) |
+| gm pair current, MODE at 0 V (low power near 10 mA, high linearity near 20 mA) | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
+| gm pair current, MODE open | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
+| gm pair current, MODE at VCC | at least 14 | 19.584 | mA | slow | 19.584 | 20.341 | met |
+| LO buffer pair current with a ground-referenced LO source | at least 3 | 5.5966 | mA | slow | 5.5966 | 7.1321 | met |
+| Largest V_CE of any npn13G2, supply and IREF ramped together | at most 1.6 | 1.3031 | V | fast | 1.3031 | 1.3031 | met |
+| Largest collector current of any npn13G2 while its V_CE is above 1.6 V, share of its operating current, IREF ramped with the supply | at most 1 | 0 | % | fast | 0 | 0 | met |
+| As above, IREF 1 us after the supply | at most 1 | 0.002996 | % | fast | 0.002996 | 0.002996 | met |
+| As above, IREF absent | at most 1 | 0.0029958 | % | fast | 0.0029958 | 0.0029958 | met |
+| Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 2.3893 | uA | fast | 2.3893 | 2.3893 | met |
 
-The drawn core, the Verilog-A model with its agreement row, the planted faults and the runs at the crossings of the specification's ranges are not built yet. They stand in `signoff/pending`, which CI prints.
+`signoff run signoff/core.toml` on the same commit checks the drawn core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The Verilog-A model, its agreement row and the IF filter fault stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11, KLayout's Python module in the interpreter that `$PYTHON_EXE` names, Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
 Run the main job, the conversion bench at the typical corner:
 
@@ -51,13 +54,13 @@ Run the main job, the conversion bench at the typical corner:
 make conversion
 ```
 
-Run the tests, which are the pytest tests followed by the whole sign-off:
+Run the tests, which are the pytest tests followed by the whole sign-off of both configurations, the mixer (`signoff/upmixer.toml`) and the drawn core alone (`signoff/core.toml`):
 
 ```
 make test
 ```
 
-Both commands install the Python packages in `requirements.txt` first. `make bench BENCH=compression CORNER=slow` runs one bench at one corner, and `make tables` regenerates the npn13G2 device tables.
+Both commands install the Python packages in `requirements.txt` first and draw the core (`make layout`, which writes `build/layout/upmixer_core.gds`). Every mixer bench simulates the netlist that signoff extracts from that drawing. `make bench BENCH=compression CORNER=slow` runs one bench at one corner, `make crossings` runs the block benches at the crossings of the corner ranges, `make layout-plot` redraws the layout picture, and `make tables` regenerates the npn13G2 device tables.
 
 ## Ports
 
@@ -66,7 +69,7 @@ Both commands install the Python packages in `requirements.txt` first. `make ben
 | IFP, IFN | input | DC about 1.0 V, set on chip | 100 ohm differential source, floating or AC-coupled |
 | LOP, LON | input | 3 dBm available at 90 GHz | 100 ohm differential source, AC-coupled on chip |
 | RFOUT | output | 50 ohm single-ended | balun secondary, other end grounded |
-| IREF | input | 100 uA into the chip | must be present whenever VCC is above 1 V |
+| IREF | input | 100 uA into the chip | may come before, with or after VCC; without it the core is held off |
 | MODE | input | below 0.4 V low power, above 1.6 V high linearity | 100 kohm pull-down, so an open pin selects low power |
 | VCC, GND | supply | 2.2 to 2.6 V | |
 
@@ -75,8 +78,9 @@ Both commands install the Python packages in `requirements.txt` first. `make ben
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the core `upmixer_core` and the top cell `upmixer` |
-| `benches/` | ngspice testbenches named after the figures they print, and the device-table decks |
-| `upmixer/` | measurement functions, bench post-processing, device tables and plots |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `tests/` | pytest tests of the measurement functions and device tables |
+| `benches/` | ngspice testbenches named after the figures they print, the device-table decks and the crossings configuration |
+| `upmixer/` | measurement functions, bench post-processing, the benches run one deck a mode, the crossings run, device tables and plots |
+| `layout/` | the script that draws the core from the kit's PCells, and its picture |
+| `signoff/` | the mixer's sign-off configuration, the drawn core's, the locked limits and the open list |
+| `tests/` | pytest tests of the measurement functions, probe tables, crossings table and device tables, and the planted faults |
 | `doc/` | datasheet, design review and design notes |

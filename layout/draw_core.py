@@ -148,25 +148,35 @@ def rsil_heads(kind, transform):
     return [transform * head for head in heads]
 
 
+def mos_fingers(cell, kind):
+    """Place an nMOS; its finger width and the x of its source and drain strips."""
+    params = SIZES[kind][1]
+    pitch = params["l"] + 0.38
+    place(cell, kind, 0, 0)
+    return params["w"] / params["ng"], [0.15 + n * pitch for n in range(params["ng"] + 1)]
+
+
+def gate_bar(cell, kind, bottom):
+    """A poly bar 0.44 um high across every gate, contacted along its middle; the x where its contacts end."""
+    params = SIZES[kind][1]
+    left, right = 0.34, 0.34 + params["l"] + (params["ng"] - 1) * (params["l"] + 0.38)
+    rect(cell, "GatPoly", left, bottom, right, bottom + 0.44)
+    count = int((right - left - 0.14 + 0.18) // 0.34)
+    start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+    for n in range(count):
+        rect(cell, "Cont", start + n * 0.34, bottom + 0.14, start + n * 0.34 + 0.16, bottom + 0.30)
+    return start + count * 0.34 - 0.13
+
+
 def sink(kind, name):
     """A keep-alive nMOS: gates on a poly bar under the fingers, drains joined by a Metal2 bar above them
     and sources down to a Metal2 bus over a substrate tie."""
     cell = layout.create_cell(name)
-    params = SIZES[kind][1]
-    fingers, length = params["ng"], params["l"]
-    finger = params["w"] / fingers
-    pitch = length + 0.38
-    place(cell, kind, 0, 0)
-    strips = [0.15 + n * pitch for n in range(fingers + 1)]
+    finger, strips = mos_fingers(cell, kind)
 
     # join the gates under the fingers
-    left, right = 0.34, 0.34 + length + (fingers - 1) * pitch
-    rect(cell, "GatPoly", left, -0.62, right, -0.18)
-    count = int((right - left - 0.14 + 0.18) // 0.34)
-    start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
-    for n in range(count):
-        rect(cell, "Cont", start + n * 0.34, -0.48, start + n * 0.34 + 0.16, -0.32)
-    bar = rect(cell, "M1", -1.6, -0.52, start + count * 0.34 - 0.13, -0.28)
+    end = gate_bar(cell, kind, -0.62)
+    bar = rect(cell, "M1", -1.6, -0.52, end, -0.28)
     gate = rect(cell, "M1", -1.6, -0.7, -0.6, -0.1)
 
     # join the drains above the fingers, clear of the gates
@@ -196,21 +206,11 @@ def sink(kind, name):
 def wired_mos(kind, bus):
     """An nMOS cell with its gates on a poly bar, sources down to a Metal2 bus and drains up to a Metal3 bus."""
     cell = layout.create_cell(f"{kind}_wired")
-    params = SIZES[kind][1]
-    fingers, length = params["ng"], params["l"]
-    finger = params["w"] / fingers
-    pitch = length + 0.38
-    place(cell, kind, 0, 0)
-    strips = [0.15 + n * pitch for n in range(fingers + 1)]
+    finger, strips = mos_fingers(cell, kind)
 
     # join the gates
-    left, right = 0.34, 0.34 + length + (fingers - 1) * pitch
-    rect(cell, "GatPoly", left, finger + 0.18, right, finger + 0.62)
-    count = int((right - left - 0.14 + 0.18) // 0.34)
-    start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
-    for n in range(count):
-        rect(cell, "Cont", start + n * 0.34, finger + 0.32, start + n * 0.34 + 0.16, finger + 0.48)
-    rect(cell, "M1", -1.6, finger + 0.28, start + count * 0.34 - 0.13, finger + 0.52)
+    end = gate_bar(cell, kind, finger + 0.18)
+    rect(cell, "M1", -1.6, finger + 0.28, end, finger + 0.52)
     gate = rect(cell, "M1", -1.6, finger - 0.1, -0.8, finger + 0.7)
 
     # strap sources and drains

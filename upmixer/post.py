@@ -128,7 +128,7 @@ def conversion(folder):
         level = (columns["v(xdut.qbp)"] + columns["v(xdut.qbn)"]) / 2
         figures[f"quad_base_drop_{mode}_v"] = window_mean(time, columns["v(vcc)"] - level, *WINDOW)
         figures[f"power_{mode}_mw"] = 1e3 * window_mean(time, -columns["i(vcc)"] * columns["v(vcc)"], *WINDOW)
-        pair = [collector_current(instance) for instance in ("xbuffer_xq1", "xbuffer_xq2")]
+        pair = [collector_current(instance) for device in ("buffer.q1", "buffer.q2") for instance in DEVICES[device][0]]
         figures[f"lo_tail_{mode}_ma"] = 1e3 * sum(window_mean(time, columns[name], *WINDOW) for name in pair)
     figures["cg_min_db"] = min(figures["cg_lp_db"], figures["cg_hl_db"])
     for name, value in figures.items():
@@ -260,19 +260,20 @@ def powerup(folder):
             time = columns["time"]
 
             # current carried above the V_CE limit, as a share of the operating current
-            stress = {}
+            stress, peaks = {}, {}
             for name, (collector, emitter) in TRANSISTORS.items():
                 vce = columns[collector] - columns[emitter]
                 current = device_current(columns, name)
                 high = vce > VCE_LIMIT
                 stress[name] = 100 * max(current[high].max(), 0.0) / operating[name] if high.any() else 0.0
                 peak = vce.argmax()
+                peaks[name] = vce[peak]
                 print(f"{mode} {case}: {name:12s} V_CE max {vce[peak]:.3f} V at {time[peak] * 1e9:5.0f} ns with {current[peak] * 1e6:9.3f} uA, "
                       f"{stress[name]:.3g} % of {operating[name] * 1e3:.3f} mA above {VCE_LIMIT} V")
             worst = max(stress, key=stress.get)
             print(f"{mode} {case}: largest current above {VCE_LIMIT} V is {stress[worst]:.3g} % ({worst})")
             figures[f"stress_{case}_{mode}_pct"] = stress[worst]
-            figures[f"vce_powerup_{case}_{mode}_v"] = largest(device_vce(columns))[0]
+            figures[f"vce_powerup_{case}_{mode}_v"] = largest(peaks)[0]
 
             # supply current once the ramp has settled, before a late IREF arrives
             settled = (time >= POWERUP_SETTLED[0]) & (time <= POWERUP_SETTLED[1])

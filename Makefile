@@ -4,22 +4,22 @@ PYTHON ?= python3
 CONFIG = signoff/upmixer.toml
 CORNER ?= tt
 
-.PHONY: deps conversion test pytest rebuilt signoff tables bench layout layout-plot crossings clean
+.PHONY: deps conversion test pytest rebuilt signoff tables bench layout layout-plot model model-records crossings clean
 
 # install the Python packages the project imports
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the conversion bench at one corner
-conversion: deps layout
+conversion: deps layout model
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
 # any bench at one corner, as in make bench BENCH=compression
-bench: deps layout
+bench: deps layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # tests, then the whole sign-off on freshly built views
-test: deps pytest rebuilt layout signoff
+test: deps pytest rebuilt layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,8 +43,17 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_core.py
 
+# the Verilog-A model, which every simulation loads
+model:
+	mkdir -p build/model
+	openvaf model/upmixer.va -o build/model/upmixer.osdi
+
+# the model fitted at every corner, then its long IF sweep, two-tone OIP3 and compression, outside CI
+model-records: deps layout model
+	$(PYTHON) -m upmixer.records
+
 # block benches at the crossings of the corner ranges, outside CI
-crossings: deps layout
+crossings: deps layout model
 	$(PYTHON) -m upmixer.crossings
 
 # npn13G2 device tables and their plot

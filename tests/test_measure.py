@@ -20,6 +20,7 @@ from upmixer.measure import (
     rejection_db,
     tone,
     tone_power_dbm,
+    oip3_dbm,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -322,6 +323,43 @@ def test_compression_refusals():
         compression_point(drive, output[:-1])
     with pytest.raises(MeasureError):
         compression_point(drive[:3], output[:3])
+
+
+# Two-tone intercept
+
+def cubic_two_tone(amplitudes, cubic, low=1.225e9, high=1.275e9, stop=40e-9):
+    """A cubic's output for two tones, with the powers of the tones and upper and lower products."""
+    time = np.linspace(0.0, stop, 200001)
+    drive = amplitudes[0] * np.cos(2 * np.pi * low * time) + amplitudes[1] * np.cos(2 * np.pi * high * time)
+    output = drive - cubic * drive**3
+    powers = [tone_power_dbm(time, output, freq, 0.0, stop) for freq in (low, high, 2 * low - high, 2 * high - low)]
+    return powers[:2], powers[2:]
+
+
+def test_oip3_of_a_cubic():
+    # y = x - k x^3 has its output intercept at 4/(3k) squared volts
+    cubic = 0.5
+    wanted, products = cubic_two_tone((0.01, 0.01), cubic)
+    expected = 10 * math.log10(4 / (3 * cubic) / (2 * 50.0) / 1e-3)
+    print("wanted:", wanted, "products:", products, "expected:", expected)
+    assert oip3_dbm(wanted, products) == pytest.approx(expected, abs=0.01)
+
+    # twice the cubic term lowers it by 3 dB
+    wanted, products = cubic_two_tone((0.01, 0.01), 2 * cubic)
+    assert oip3_dbm(wanted, products) == pytest.approx(expected - 3.0103, abs=0.01)
+
+
+def test_oip3_takes_weaker_tone_and_stronger_product_in_both_orders():
+    for wanted, products in (((-10.0, -12.0), (-70.0, -60.0)), ((-12.0, -10.0), (-60.0, -70.0))):
+        print(wanted, products)
+        assert oip3_dbm(wanted, products) == pytest.approx(-12.0 + 24.0)
+
+
+def test_oip3_refusals():
+    for wanted, products in (((-10.0,), (-60.0, -60.0)), ((-10.0, -10.0), (-60.0, math.nan)),
+                             ((-10.0, -10.0), (-5.0, -60.0)), ((-10.0, "x"), (-60.0, -60.0))):
+        with pytest.raises(MeasureError):
+            oip3_dbm(wanted, products)
 
 
 # Device stress

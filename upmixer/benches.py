@@ -102,21 +102,25 @@ DECKS = {"compression": compression_deck, "powerup": powerup_deck}
 POSTS = {"compression": post.compression, "powerup": post.powerup}
 
 
-def simulate(folder, bench, mode):
-    run = folder / f"mode{mode}"
-    run.mkdir(exist_ok=True)
-    outputs, text = DECKS[bench](mode)
+def run_ngspice(run, label, text, outputs):
+    """Run one deck in its own folder; a failed run or a missing output raises."""
+    run.mkdir(parents=True, exist_ok=True)
     (run / "run.sp").write_text(text)
-    print(f"{bench} mode {mode}: running in {run}", flush=True)
+    print(f"{label}: running in {run}", flush=True)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     errors = [line for line in (run / "run.log").read_text().splitlines() if line.lstrip().lower().startswith("error") or "interrupted" in line]
     if result.returncode != 0 or errors:
-        raise RuntimeError(f"{bench} mode {mode}: ngspice exit code {result.returncode}, {len(errors)} errors, see {run / 'run.log'}")
+        raise RuntimeError(f"{label}: ngspice exit code {result.returncode}, {len(errors)} errors, see {run / 'run.log'}")
     missing = [name for name in outputs if not (run / name).is_file()]
     if missing:
-        raise RuntimeError(f"{bench} mode {mode}: no {', '.join(missing)}, see {run / 'run.log'}")
-    print(f"{bench} mode {mode}: done", flush=True)
+        raise RuntimeError(f"{label}: no {', '.join(missing)}, see {run / 'run.log'}")
+    print(f"{label}: done", flush=True)
+
+
+def simulate(folder, bench, mode):
+    outputs, text = DECKS[bench](mode)
+    run_ngspice(folder / f"mode{mode}", f"{bench} mode {mode}", text, outputs)
 
 
 def main(argv):

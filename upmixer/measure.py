@@ -202,6 +202,21 @@ def compression_point(input_dbm, output_dbm, small_signal_points=3):
     return float(ip1db), float(ip1db + small_signal - 1.0)
 
 
+# Two-tone intercept
+
+def oip3_dbm(wanted_dbm, products_dbm):
+    """Output third-order intercept from the weaker wanted tone and the stronger product."""
+    values = [*wanted_dbm, *products_dbm]
+    if len(wanted_dbm) != 2 or len(products_dbm) != 2:
+        raise MeasureError("two wanted tones and two third-order products are needed")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"powers must be finite numbers, got {values}")
+    output, product = min(wanted_dbm), max(products_dbm)
+    if product >= output:
+        raise MeasureError(f"product {product:.2f} dBm is not below the wanted tone {output:.2f} dBm")
+    return output + (output - product) / 2.0
+
+
 # Device stress
 
 def largest_vce(columns, pairs):

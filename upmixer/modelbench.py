@@ -1,0 +1,386 @@
+"""Model fit and agreement benches"""
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model, post
+from .benches import run_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.spice"
+SOURCES = ROOT / "benches" / "sources.spice"
+MODES = post.MODES
+WORKERS = 3
+
+# fit: IF network by AC, gain and compression at 1 GHz IF, LO leak with the IF silent
+FIT_FREQ = 1.0e9
+FIT_LEVELS = {0: (-30, -13, -11, -9, -7), 1: (-30, -9, -7, -5, -3)}
+NETWORK_SWEEP = "dec 40 10meg 5g"
+NETWORK_BAND = (0.1e9, 4e9)
+
+# comparison at IF frequencies that the fit leaves out
+COMPARE_FREQS = (0.5e9, 1.25e9, 2.5e9)
+COMPARE_DBM = -30
+COMPARE_RUNS = {"0g5_2g5": (0.5e9, 2.5e9), "1g25": (1.25e9,)}
+EXCLUDED_SHARE = 0.05
+
+# settled windows, whole periods of every tone, sideband and the LO
+LONG_WINDOW = (0.8e-9, 2.8e-9)
+SHORT_WINDOW = post.SHORT_WINDOW
+FIT_WINDOW = (1.4e-9, 2.4e-9)
+
+# model compression at 1.25 GHz IF
+MODEL_LEVELS = (-30, -25, -20, *range(-18, 1))
+
+# model IF response on the 50 MHz grid, 3.75 GHz alone
+GRID_DBM = -50
+GRID_TONES = tuple(step * post.GRID for step in range(1, 81))
+
+
+def tag(freq):
+    return f"{freq / 1e9:g}".replace(".", "g") if freq % 1e9 else f"{freq / 1e9:g}g"
+
+
+# Decks
+
+def circuit(card):
+    """Transistors through signoff's netlist, or the compiled model on the same sources."""
+    header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+    if card is None:
+        return header + f".include {os.environ['SIGNOFF_NETLIST']}\n.include {FIXTURE}\n"
+    return header + f".include {SOURCES}\n\nNDUT ifp ifn lop lon rfout iref mode vcc 0 mixer\n{card.model_line()}"
+
+
+def if_sources(tones):
+    """IF tones in series between ifa and ifb, each with its EMF for the given available power."""
+    if not tones:
+        return "VIF ifa ifb 0\n"
+    lines = []
+    for number, (freq, dbm, phase) in enumerate(tones):
+        plus = "ifa" if number == 0 else f"ifs{number}"
+        minus = "ifb" if number == len(tones) - 1 else f"ifs{number + 1}"
+        lines.append(f"VIF{number} {plus} {minus} SIN(0 {model.emf_from_dbm(dbm):.6g} {freq:.6g} 0 0 {phase:.4g})")
+    return "\n".join(lines) + "\n"
+
+
+def tone_deck(title, mode, tones, stop, output, card=None, plo=3):
+    vectors = "v(rfout) v(ifa) v(ifb) v(ifp) v(ifn) v(lopa) v(lona) v(lop) v(lon) i(vcc) v(iref)"
+    return f"""* {title}, mode {mode}
+
+{circuit(card)}.param mode_high={mode} plo={plo}
+
+{if_sources(tones)}
+.save {vectors}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.25p {stop:.4g} 0 0.25p
+wrdata {output} {vectors}
+.endc
+
+.end
+"""
+
+
+def network_deck(mode, output):
+    return f"""* IF network response, mode {mode}
+
+{circuit(None)}.param mode_high={mode} plo=-300
+
+* unit EMF across the 100 ohm source
+VIF ifa ifb DC 0 AC 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac {NETWORK_SWEEP}
+let base = mag(v(xdut.bgp) - v(xdut.bgn))
+let port = mag(v(ifp) - v(ifn))
+wrdata {output} base port
+.endc
+
+.end
+"""
+
+
+def sweep_deck(title, mode, levels, freq, stop, stem, card):
+    """One model deck that steps the IF drive."""
+    vectors = "v(rfout) v(ifa) v(ifb)"
+    steps = " ".join(str(level) for level in levels)
+    return f"""* {title}, mode {mode}
+
+{circuit(card)}.param mode_high={mode} plo=3 pif=-30
+.param aif={{sqrt(800*1e-3*pow(10, pif/10))}}
+VIF ifa ifb SIN(0 {{aif}} {freq:.6g})
+
+.save {vectors}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level {steps}
+  alterparam pif=$level
+  reset
+  tran 0.25p {stop:.4g} 0 0.25p
+  set name = {stem}_{{$level}}.txt
+  wrdata $name {vectors}
+  destroy all
+end
+.endc
+
+.end
+"""
+
+
+# Runs
+
+class Run:
+    def __init__(self, name, text, outputs):
+        self.name, self.text, self.outputs = name, text, outputs
+
+
+def run_all(folder, runs):
+    """Every run in its own folder, a few at a time; any failure stops the bench."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_ngspice, folder / run.name, run.name, run.text, run.outputs) for run in runs]
+    failures = [job.exception() for job in jobs if job.exception()]
+    for failure in failures:
+        print(failure)
+    if failures:
+        sys.exit(1)
+
+
+def read_network(path):
+    """AC response columns written by wrdata, as frequency, base and port."""
+    print(f"reading {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", "base", "port"]:
+        raise measure.MeasureError(f"{path}: header is not 'frequency base port'")
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: non-numeric field") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: expected at least 10 rows of three finite numbers")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+# Fit
+
+def network_runs(folder):
+    return [Run(f"network_mode{mode}", network_deck(mode, f"network_mode{mode}.txt"), [f"network_mode{mode}.txt"]) for mode in MODES]
+
+
+def fit_network(folder):
+    """Second-order low-pass through both modes' responses, off the comparison frequencies."""
+    responses = [read_network(folder / f"network_mode{mode}" / f"network_mode{mode}.txt") for mode in MODES]
+    freqs = responses[0][0]
+    if any(len(response[0]) != len(freqs) or np.any(response[0] != freqs) for response in responses):
+        raise measure.MeasureError("the two modes' AC sweeps differ in frequency")
+    base = np.mean([response[1] for response in responses], axis=0)
+    port = np.mean([response[2] for response in responses], axis=0)
+    for mode, response in zip(MODES.values(), responses):
+        spread = np.max(np.abs(20 * np.log10(response[1] / base)))
+        print(f"network: {mode} response within {spread:.3f} dB of the two modes' mean")
+
+    # leave the comparison frequencies out
+    used = (freqs >= NETWORK_BAND[0]) & (freqs <= NETWORK_BAND[1])
+    for freq in COMPARE_FREQS:
+        used &= np.abs(freqs / freq - 1) > EXCLUDED_SHARE
+    gain, natural, quality = model.fit_lowpass(freqs[used], base[used])
+    error = model.fit_error_db(freqs[used], base[used], gain, natural, quality)
+    print(f"network: {np.count_nonzero(used)} points from {freqs[used][0] / 1e9:.3g} to {freqs[used][-1] / 1e9:.3g} GHz, "
+          f"gain {gain:.4f}, {natural / 1e9:.4f} GHz, Q {quality:.4f}, largest error {error:.3f} dB")
+    return model.NetworkRun(freqs[used], base[used], float(port[0] / 1.0)), (gain, natural, quality), error
+
+
+def tone_columns(path):
+    print(f"reading {path.name}")
+    return measure.read_waveforms(path)
+
+
+def amplitude(columns, positive, negative, freq, window):
+    values = columns[positive] - (columns[negative] if negative else 0.0)
+    return abs(measure.tone(columns["time"], values, freq, *window))
+
+
+def gain_runs(folder, mode):
+    runs = [Run(f"leak_mode{mode}", tone_deck("LO leakage", mode, [], SHORT_WINDOW[1], "leak.txt"), ["leak.txt"])]
+    for level in FIT_LEVELS[mode]:
+        name = f"gain_mode{mode}_{level}"
+        runs.append(Run(name, tone_deck(f"gain at {level} dBm", mode, [(FIT_FREQ, level, 0)], FIT_WINDOW[1], "gain.txt"), ["gain.txt"]))
+    return runs
+
+
+def read_mode(folder, mode):
+    """One mode's gain steps, LO leak, supply current and IREF voltage."""
+    leak = tone_columns(folder / f"leak_mode{mode}" / "leak.txt")
+    steps = []
+    for level in FIT_LEVELS[mode]:
+        columns = tone_columns(folder / f"gain_mode{mode}_{level}" / "gain.txt")
+        steps.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", FIT_FREQ, FIT_WINDOW),
+                      post.output_dbm(columns, post.LO_FREQ + FIT_FREQ, FIT_WINDOW), columns))
+    steps.sort(key=lambda step: step[0])
+    for drive, output, _ in steps:
+        print(f"{MODES[mode]}: in {drive:7.2f} dBm  out {output:7.2f} dBm  gain {output - drive:6.2f} dB")
+    small = steps[0][2]
+    return model.ModeRun(
+        if_freq=FIT_FREQ,
+        drive_dbm=np.array([step[0] for step in steps]),
+        output_dbm=np.array([step[1] for step in steps]),
+        lo_emf=amplitude(leak, "v(lopa)", "v(lona)", post.LO_FREQ, SHORT_WINDOW),
+        lo_port=amplitude(leak, "v(lop)", "v(lon)", post.LO_FREQ, SHORT_WINDOW),
+        leak=amplitude(leak, "v(rfout)", None, post.LO_FREQ, SHORT_WINDOW),
+        supply_amps=-post.window_mean(small["time"], small["i(vcc)"], *FIT_WINDOW),
+        iref_volts=post.window_mean(small["time"], small["v(iref)"], *FIT_WINDOW),
+        if_common_volts=post.window_mean(small["time"], (small["v(ifp)"] + small["v(ifn)"]) / 2, *FIT_WINDOW),
+    )
+
+
+# Comparison
+
+def compare_runs(card=None):
+    label = "transistors" if card is None else "model"
+    runs = []
+    for mode in MODES:
+        for name, freqs in COMPARE_RUNS.items():
+            tones = [(freq, COMPARE_DBM, 0) for freq in freqs]
+            stop = LONG_WINDOW[1] if name != "1g25" else SHORT_WINDOW[1]
+            runs.append(Run(f"{label}_{name}_mode{mode}", tone_deck(f"{label} at {name}", mode, tones, stop, "compare.txt", card), ["compare.txt"]))
+    return runs
+
+
+def compare_gains(folder, label):
+    """Conversion gain of each mode at every comparison frequency."""
+    gains = {}
+    for mode in MODES:
+        for name, freqs in COMPARE_RUNS.items():
+            columns = tone_columns(folder / f"{label}_{name}_mode{mode}" / "compare.txt")
+            window = SHORT_WINDOW if name == "1g25" else LONG_WINDOW
+            for freq in freqs:
+                gains[MODES[mode], freq] = post.gain_db(columns, freq, window)
+    return gains
+
+
+# Model figures
+
+def model_compression_runs(card):
+    runs = []
+    for mode in MODES:
+        outputs = [f"compression_{level}.txt" for level in MODEL_LEVELS]
+        runs.append(Run(f"model_compression_mode{mode}", sweep_deck("model compression", mode, MODEL_LEVELS, post.IF_FREQ, SHORT_WINDOW[1], "compression", card), outputs))
+    return runs
+
+
+def model_compression(folder):
+    figures = {}
+    for mode in MODES:
+        drives, outputs = [], []
+        for level in MODEL_LEVELS:
+            columns = measure.read_waveforms(folder / f"model_compression_mode{mode}" / f"compression_{level}.txt")
+            drives.append(post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, SHORT_WINDOW))
+            outputs.append(post.output_dbm(columns, post.RF_FREQ, SHORT_WINDOW))
+        order = np.argsort(drives)
+        ip1db, op1db = measure.compression_point(np.array(drives)[order], np.array(outputs)[order])
+        figures[f"op1db_{MODES[mode]}_dbm"] = op1db
+    figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
+    return figures
+
+
+def print_card(card, folder):
+    """The fitted parameters, printed and kept beside the runs as a model card."""
+    (folder / "model_card.spice").write_text(f"* fitted at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n" + card.model_line())
+    scale = {"f_if": (1e-9, "ghz"), "vsat_lp": (1e3, "mv"), "vsat_hl": (1e3, "mv"), "v_knee": (1e3, "mv"), "v_ifcm": (1.0, "v"),
+             "i_lp": (1e3, "ma"), "i_hl": (1e3, "ma"), "r_iref": (1e-3, "kohm")}
+    for name, value in card.items():
+        factor, unit = scale.get(name, (1.0, ""))
+        post.report(f"fit_{name}" + (f"_{unit}" if unit else ""), value * factor)
+
+
+def model_bench(folder):
+    # transistor runs for the fit and the comparison
+    runs = network_runs(folder)
+    for mode in MODES:
+        runs += gain_runs(folder, mode)
+    runs += compare_runs()
+    run_all(folder, runs)
+
+    # fit
+    network_run, network, error = fit_network(folder)
+    modes = {MODES[mode]: read_mode(folder, mode) for mode in MODES}
+    card = model.fit(network_run, modes)
+    post.report("fit_network_error_db", error)
+    print_card(card, folder)
+
+    # the compiled model in the same conditions
+    run_all(folder, compare_runs(card) + model_compression_runs(card))
+    transistors, behaviour = compare_gains(folder, "transistors"), compare_gains(folder, "model")
+    figures = {}
+    for (mode, freq), gain in transistors.items():
+        difference = behaviour[mode, freq] - gain
+        print(f"{mode}: {freq / 1e9:5.2f} GHz  transistors {gain:7.3f} dB  model {behaviour[mode, freq]:7.3f} dB  difference {difference:+.3f} dB")
+        figures[f"cg_transistors_{mode}_{tag(freq)}_db"] = gain
+        figures[f"cg_model_{mode}_{tag(freq)}_db"] = behaviour[mode, freq]
+    figures["cg_error_db"] = max(abs(behaviour[key] - transistors[key]) for key in transistors)
+
+    # the model's own figures
+    figures["cg_lp_db"] = behaviour["lp", post.IF_FREQ]
+    figures["cg_hl_db"] = behaviour["hl", post.IF_FREQ]
+    figures |= model_compression(folder)
+    for name, value in figures.items():
+        post.report(name, value)
+
+
+def filter_bench(folder):
+    """The model's IF response with only its low-pass fitted, since the rows are gain ratios."""
+    run_all(folder, network_runs(folder))
+    network_run, network, error = fit_network(folder)
+    r_if = model.port_resistance(network_run.port_share)
+    card = model.Card(r_if=r_if, v_ifcm=1.0, h_if=network[0] * (r_if + model.SOURCE_OHMS) / r_if, f_if=network[1], q_if=network[2],
+                      g_lp=1.0, vsat_lp=10.0, g_hl=1.0, vsat_hl=10.0, r_lo=100.0, v_knee=model.KNEE_VOLTS,
+                      leak_lp=0.0, leak_hl=0.0, r_out=model.OUTPUT_OHMS, r_iref=9e3, i_lp=0.0, i_hl=0.0)
+    post.report("fit_network_error_db", error)
+    post.report("fit_f_if_ghz", card.f_if / 1e9)
+    post.report("fit_q_if", card.q_if)
+
+    # Newman phases keep the multitone's crest low
+    count = len(GRID_TONES)
+    tones = [(freq, GRID_DBM, 180.0 * number**2 / count % 360) for number, freq in enumerate(GRID_TONES)]
+    band = [tone for tone in tones if tone[0] != 3.75e9]
+    third = [(3.75e9, GRID_DBM, 0)]
+    run_all(folder, [Run("model_grid", tone_deck("model IF response", 0, band, post.GRID_WINDOW[1], "grid.txt", card), ["grid.txt"]),
+                     Run("model_3g75", tone_deck("model at 3.75 GHz", 0, third, SHORT_WINDOW[1], "third.txt", card), ["third.txt"])])
+
+    # rows as the transistor IF response reads them
+    columns = tone_columns(folder / "model_grid" / "grid.txt")
+    freqs = np.array(sorted(freq for freq, _, _ in band))
+    gains = np.array([post.gain_db(columns, freq, post.GRID_WINDOW) for freq in freqs])
+    third_gain = post.gain_db(tone_columns(folder / "model_3g75" / "third.txt"), 3.75e9, SHORT_WINDOW)
+    at_band_edge = gains[np.isclose(freqs, post.BAND[1])][0]
+    figures = {
+        "flatness_db": measure.flatness_db(freqs, gains, *post.BAND),
+        "rise_db": measure.largest_rise_db(freqs, gains, *post.BAND),
+        "reject_2g5_db": measure.rejection_db(freqs, gains, post.BAND[1], post.REJECT[0]),
+        "reject_3g75_db": at_band_edge - third_gain,
+    }
+    for name, value in figures.items():
+        post.report(name, value)
+
+
+BENCHES = {"model": model_bench, "model_filter": filter_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m upmixer.modelbench {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[1]](Path(os.environ["SIGNOFF_DIR"]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -5,7 +5,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, compression_point
 
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 50.0
@@ -176,8 +176,6 @@ def fit_mode(network, run, knee=KNEE_VOLTS):
     The small-signal step sets the coefficient, so the model's gain equals the
     transistors' at the fit frequency. The saturation puts the tanh's 1 dB point at
     the transistors' input P1dB."""
-    from .measure import compression_point
-
     # LO port and switch drive
     r_lo = port_resistance(run.lo_port / run.lo_emf)
     lo_volts = run.lo_emf * r_lo / (r_lo + SOURCE_OHMS)

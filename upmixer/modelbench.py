@@ -35,7 +35,7 @@ SHORT_WINDOW = post.SHORT_WINDOW
 FIT_WINDOW = (1.4e-9, 2.4e-9)
 
 # model compression at 1.25 GHz IF
-MODEL_LEVELS = (-30, -25, -20, *range(-18, 1))
+MODEL_LEVELS = tuple(range(-30, 3))
 
 # model IF response on the 50 MHz grid, 3.75 GHz alone
 GRID_DBM = -50
@@ -287,7 +287,7 @@ def model_compression(folder):
             drives.append(post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, SHORT_WINDOW))
             outputs.append(post.output_dbm(columns, post.RF_FREQ, SHORT_WINDOW))
         order = np.argsort(drives)
-        ip1db, op1db = measure.compression_point(np.array(drives)[order], np.array(outputs)[order])
+        ip1db, op1db = measure.compression_point(np.array(drives)[order], np.array(outputs)[order], small_signal_points=1)
         figures[f"op1db_{MODES[mode]}_dbm"] = op1db
     figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
     return figures

@@ -207,8 +207,8 @@ def compression(folder):
         for drive, output, _, vce, name in steps:
             print(f"{mode}: in {drive:7.2f} dBm  out {output:7.2f} dBm  gain {output - drive:6.2f} dB  V_CE {vce:.3f} V ({name})")
 
-        # compression point, then V_CE up to 3 dB beyond it
-        ip1db, op1db = measure.compression_point(drives, outputs)
+        # compression point against the lowest step alone, since the next ones are already compressed
+        ip1db, op1db = measure.compression_point(drives, outputs, small_signal_points=1)
         if drives[-1] < ip1db + 3:
             raise measure.MeasureError(f"{mode}: the sweep stops at {drives[-1]:.2f} dBm, short of iP1dB + 3 dB ({ip1db + 3:.2f} dBm)")
         reach = np.searchsorted(drives, ip1db + 3 - 1e-9) + 1

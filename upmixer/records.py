@@ -154,7 +154,7 @@ def compression(folder, name):
         outputs.append(post.output_dbm(columns, post.RF_FREQ, post.SHORT_WINDOW))
     order = np.argsort(drives)
     drives, outputs = np.array(drives)[order], np.array(outputs)[order]
-    return drives, outputs, measure.compression_point(drives, outputs)
+    return drives, outputs, measure.compression_point(drives, outputs, small_signal_points=1)
 
 
 def corner_records(corner, build):

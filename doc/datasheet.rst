@@ -1,25 +1,78 @@
 W-band up-conversion mixer
 ==========================
 
-The mixer converts a 1.25 GHz differential IF to the 91.25 GHz upper
-sideband of a 90 GHz LO in IHP SG13G2. A degenerated common-emitter gm pair
-drives a Gilbert switching quad, a differential-pair LO buffer sets the quad
-base level and drive, and a lumped transformer balun delivers the output to
+This IP converts a 1.25 GHz differential IF to the 91.25 GHz upper sideband
+of a 90 GHz LO in IHP SG13G2, for one transmit channel of an E/W-band
+phased-array transmitter. A degenerated common-emitter gm pair drives a
+Gilbert switching quad, a differential-pair LO buffer sets the quad base
+level and drive, and a lumped transformer balun delivers the output to
 50 ohm. The IF enters through a second-order LC low-pass whose damping
-resistor is the 100 ohm rppd termination, so the same network matches the
-port, biases the gm bases through its centre tap and rejects the IF DAC's
+resistor is the 100 ohm rppd termination, so one network matches the port,
+biases the gm bases through its centre tap and rejects the IF DAC's
 harmonics. A static MODE pin doubles the gm current for high linearity.
 
-Every figure on this page is from the extracted layout: the drawn core's
-transistors, resistors and capacitors with the wiring capacitance that
-signoff extracts, and the lumped IF network, LO tank and balun of the top
-cell with a stated Q and estimated loads for their wires. The figures come
-from ``signoff run signoff/upmixer.toml`` on commit b452a32 at the corners
-below, unless a line names another run. No figure comes from the model
-yet.
+::
+
+   IFP/IFN --- if_network ---+-- gm_pair --- quad --- out_balun --- RFOUT
+   100 ohm diff, LC low-pass | VBGM          | bases   centre tap    50 ohm
+                             |               |         from VCC
+   LOP/LON --- lo_network ---+-- lo_buffer --+-- lo_tank
+   AC-coupled, 100 ohm diff  | VBLO
+                             |
+   IREF, MODE -------------- bias: VBGM, VBLO, PTAT tail, keep-alive, holds
+
+The core (gm pair, quad, LO buffer and bias) is drawn. The IF network, LO
+network, LO tank and balun are lumped models with a stated Q in the top
+cell ``upmixer``, with estimated loads for the wires to the core.
+
+Every figure on this page names its source. Extracted-layout figures come
+from ``signoff run signoff/upmixer.toml`` on commit 2332577, which
+simulates the netlist that signoff extracts from the drawn core (devices
+and wiring capacitance) inside the lumped networks. Model figures come
+from ``make model-records`` on commit 2332577, which fits the
+Verilog-A model from the extracted transistors at each corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Note
+   * - IFP, IFN
+     - input
+     - DC about 1.0 V, set on chip
+     - 100 ohm differential, floating or AC-coupled source
+   * - LOP, LON
+     - input
+     - 3 dBm available at 90 GHz
+     - 100 ohm differential, AC-coupled on chip, any source reference
+   * - RFOUT
+     - output
+     - 50 ohm single-ended
+     - balun secondary, other end grounded
+   * - IREF
+     - input
+     - 100 uA into the chip
+     - sets every bias current; without it the core is held off
+   * - MODE
+     - input
+     - below 0.4 V or open for low power, above 1.6 V for high linearity
+     - 100 kohm pull-down, static
+   * - VCC, GND
+     - supply
+     - 2.2 to 2.6 V
+     -
 
 Operating conditions
 --------------------
+
+The rows are held at the three corners below. Their resistor, capacitor
+and bipolar corners follow the transistors, so the slow corner is the
+headroom case and the fast corner the breakdown and power case.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +98,41 @@ Operating conditions
      - 85 C
      - bcs
 
-The IF source is 100 ohm differential and floating, because the termination
-centre tap sets the IF common mode near 1.0 V. The LO source is 100 ohm
-differential with 3 dBm available, and any source reference works because
-the LO port is AC-coupled on chip. IREF is 100 uA into the chip and may
-arrive before, with or after VCC (see Power-up). MODE below 0.4 V or open
-selects low power, and MODE above 1.6 V selects high linearity.
+Drive the IF from a 100 ohm differential source, floating or AC-coupled,
+because the termination centre tap sets the IF common mode. Drive the LO
+with 3 dBm from a 100 ohm differential source. Supply IREF as 100 uA into
+the pin. MODE is a static input and must not toggle while the mixer
+carries signal.
+
+Power-up order
+~~~~~~~~~~~~~~
+
+IREF may arrive before, with or after VCC, or not at all. Until IREF flows,
+a detector on the IREF mirror holds the bases of the gm pair, the LO buffer
+tail and the PTAT device at ground through hv nMOS switches (184 ohm at the
+fast corner). The gm bases are released
+about 200 ns after the others. No npn13G2 carries more than 1 % of its
+operating current while its V_CE is above 1.6 V in any of these orders.
+``powerup`` on the extracted core at the fast corner, both modes, gives at
+most 0.003 % with IREF late or absent, a largest V_CE of 1.303 V
+with IREF ramped with the supply, and 2.4 uA of supply current
+without IREF.
+
+The design has no feedback amplifier and no self-biased block. Every bias
+current is mirrored from IREF, and the LO buffer and gm pair are open-loop
+stages, so there is no loop whose stability must be shown and no
+zero-current state from which a block must start. The power-up rows above
+cover the only sequencing hazard, the V_CE of the bipolars while the
+supply and IREF arrive.
 
 Performance
 -----------
+
+Each figure is the worse of the two modes where no mode is named. The last
+column gives the source: X for the extracted layout
+(``signoff run signoff/upmixer.toml``, commit 2332577) and M for the model,
+from the ``model`` bench of the same run and, for OIP3, from
+``make model-records`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -64,101 +143,237 @@ Performance
      - tt
      - fast
      - Unit
+     - Source
    * - SSB conversion gain, low power
      - at least -3
      - 6.04
      - 6.04
      - 5.71
      - dB
+     - X
    * - SSB conversion gain, high linearity
      -
      - 6.34
      - 7.17
      - 7.51
      - dB
+     - X
    * - Output P1dB, high linearity
      - at least -4
-     - -2.10
-     - -0.70
-     - 0.18
+     - -2.41
+     - -1.01
+     - -0.14
      - dBm
+     - X
    * - Output P1dB, low power
      -
-     - -6.03
-     - -5.21
-     - -4.63
+     - -6.85
+     - -5.81
+     - -5.14
      - dBm
+     - X
    * - OP1dB step between modes
      - at least 3 (tt)
-     - 3.93
-     - 4.51
-     - 4.81
+     - 4.44
+     - 4.80
+     - 5.00
      - dB
-   * - Gain spread, 0.1 to 1.25 GHz IF, worse mode
+     - X
+   * - OIP3, high linearity
+     -
+     - 7.28
+     - 8.66
+     - 9.66
+     - dBm
+     - M
+   * - OIP3, low power
+     -
+     - 3.03
+     - 3.90
+     - 4.58
+     - dBm
+     - M
+   * - Gain spread, 0.1 to 1.25 GHz IF
      - at most 2
      - 1.66
      - 1.37
      - 1.12
      - dB
-   * - Largest gain rise toward higher IF, worse mode
+     - X
+   * - Largest gain rise toward higher IF
      - at most 0.1
      - 0
      - 0
      - 0.006
      - dB
-   * - Rejection at 2.5 GHz IF, worse mode
+     - X
+   * - Rejection at 2.5 GHz IF
      - at least 5
      - 7.23
      - 6.44
      - 5.60
      - dB
-   * - Rejection at 3.75 GHz IF, worse mode
+     - X
+   * - Rejection at 3.75 GHz IF
      - at least 12 (tt, stretch)
      - 13.84
      - 12.78
      - 11.57
      - dB
+     - X
+   * - LO-to-RF isolation, worst of 20 mismatch samples
+     - at least 25 (tt)
+     -
+     - 28.6
+     -
+     - dB
+     - X
    * - Largest V_CE to 3 dB past input P1dB
      - at most 1.6
      - 1.482
-     - 1.535
+     - 1.516
      - 1.545
      - V
+     - X
    * - Supply power, high linearity
      - at most 75 (tt)
      - 61.7
      - 70.1
      - 79.7
      - mW
+     - X
    * - Supply power, low power
      -
      - 39.5
      - 45.1
      - 51.6
      - mW
+     - X
+   * - Model against transistors, conversion gain
+     - at most 1
+     - 0.20
+     - 0.10
+     - 0.08
+     - dB
+     - M and X
 
-LO-to-RF isolation was run with the 20 fixed-seed mismatch samples at the
-typical corner, and the worst sample gave 28.6 dB against the 25 dB row.
-Note that the extraction merges the four Nx 2 devices of each quad switch
-into one device, so the samples draw one quad mismatch per switch instead
-of four, and the figure is pessimistic for the core as drawn. With the
-quad split back into its sixteen devices in a copy of the extracted
-netlist, the worst sample gave 30.2 dB (design notes, LO isolation on the
-extracted core). The LO drive at the quad bases is
-0.24 to 0.41 V peak differential over the corners and modes
-(``conversion``, lo_swing_lp_v and lo_swing_hl_v).
+IF response
+-----------
+
+The IF low-pass sets the response. At the typical corner the gain falls
+by 1.37 dB from 0.1 to 1.25 GHz without a rise, and the gain at 2.5 GHz,
+where the DAC's second harmonic lands, is 6.44 dB below that at 1.25 GHz. The lines below are the
+model's long sweep, 500 tones from 10 MHz to 5 GHz, and the points are the
+extracted transistors on the 50 MHz grid of ``if_response``.
 
 .. figure:: plots/if_response.png
 
-   Conversion gain against IF frequency at the typical corner, -40 dBm
-   available per tone on the 50 MHz grid (``if_response``, extracted
-   layout).
-   Drawn by ``python3 -m upmixer.plots build/signoff/upmixer/spec``.
+   Conversion gain against IF frequency at the typical corner. Points:
+   extracted layout, -40 dBm a tone (``if_response``, commit 2332577).
+   Lines: model, -60 dBm a tone (``make model-records``, commit
+   2332577). Drawn by ``python3 -m upmixer.plots
+   build/signoff/upmixer/spec --records build/model/records``.
+
+The model's sweep at every corner, with the transistor points of its own
+fit runs at 0.5, 1.25 and 2.5 GHz, is in Model records, which
+``make model-records`` generates.
+
+Compression and OIP3
+--------------------
+
+Output P1dB is read on the extracted layout against the -30 dBm step,
+with the drive stepped to at least 3 dB past input P1dB. OIP3 comes from
+the model alone, two tones at 1.225 and 1.275 GHz, because a two-tone run
+of 40 ns on the transistors is too long for CI. Note that the tanh fixes
+the model's third-order term from the fitted compression point, so the
+OIP3 is an estimate. It sits 9 to 10 dB above OP1dB, as a tanh predicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - Unit
+     - Source
+   * - Input P1dB, high linearity
+     - -7.75
+     - -7.18
+     - -6.64
+     - dBm
+     - X
+   * - Output P1dB, high linearity
+     - -2.41
+     - -1.01
+     - -0.14
+     - dBm
+     - X
+   * - Output P1dB, high linearity, model
+     - -2.45
+     - -1.12
+     - -0.15
+     - dBm
+     - M
+   * - OIP3, high linearity
+     - 7.28
+     - 8.66
+     - 9.66
+     - dBm
+     - M
+   * - Input P1dB, low power
+     - -11.89
+     - -10.85
+     - -9.84
+     - dBm
+     - X
+   * - Output P1dB, low power
+     - -6.85
+     - -5.81
+     - -5.14
+     - dBm
+     - X
+   * - Output P1dB, low power, model
+     - -6.67
+     - -5.84
+     - -5.19
+     - dBm
+     - M
+   * - OIP3, low power
+     - 3.03
+     - 3.90
+     - 4.58
+     - dBm
+     - M
+
+The model's OP1dB rows are from the ``model`` bench of the same sign-off run,
+and its OIP3 rows are the estimates at -30 dBm a tone.
 
 .. figure:: plots/compression.png
 
    Output power at 91.25 GHz against available IF power at the typical
-   corner (``compression``, extracted layout). Drawn by the same command.
+   corner (``compression``, extracted layout, commit 2332577). Drawn by
+   the command above.
+
+.. figure:: plots/model_linearity.png
+
+   The model's compression and third-order products at the typical corner
+   (``make model-records``, commit 2332577).
+
+LO isolation
+------------
+
+LO-to-RF isolation is run with the 20 fixed-seed mismatch samples at the
+typical corner, untrimmed. The worst sample gives 28.6 dB against the
+25 dB row, and without mismatch the core gives about 69 dB, so the leak is
+set by mismatch. Note that the extraction merges the four Nx 2 devices of
+each quad switch into one device, so the samples draw one quad mismatch
+per switch instead of four, and the figure is pessimistic for the core as
+drawn. With the quad split back into its sixteen devices in a copy of the
+extracted netlist, the worst sample gave 30.2 dB (design notes, LO
+isolation on the extracted core). The LO drive at the quad bases is
+0.24 to 0.41 V peak differential over the corners and modes (``conversion``,
+lo_swing_lp_v and lo_swing_hl_v).
 
 Bias and headroom
 -----------------
@@ -167,10 +382,10 @@ The collector-emitter limit of 1.6 V on a 2.6 V supply sets the bias
 levels. The quad base level sits a PTAT drop below VCC, made by the LO
 buffer's rsil loads and a tail current taken from a dVBE leg through the
 same rsil. The dVBE leg runs its unit diode at the fixed mirrored IREF, so
-the drop follows the resistor corner through the logarithm of that leg.
-``conversion`` (figure quad_base_drop, high-linearity mode) gives the drop
-below at the corners, and ``make crossings`` at the passives-against-
-transistors crossings.
+the drop follows the resistor corner only through the logarithm of that
+leg. The table gives the drop from ``conversion`` (figure quad_base_drop,
+high-linearity mode) at the corners, and from ``make crossings`` at the
+passives-against-transistors crossings (commit b452a32).
 
 .. list-table::
    :header-rows: 1
@@ -178,9 +393,9 @@ transistors crossings.
    * - Corner
      - Quad base drop (V)
    * - slow
-     - 0.285
+     - 0.286
    * - tt
-     - 0.357
+     - 0.358
    * - fast
      - 0.410
    * - ss transistors, bcs passives and bipolars, 2.2 V, -40 C
@@ -191,10 +406,10 @@ transistors crossings.
 A 5 ohm feed at the balun centre tap lowers the quad collectors by 0.1 V in
 high-linearity mode.
 
-The table below is the hand budget with V_BE from the npn13G2 device tables
-(``python3 -m upmixer.headroom``). It takes the planned 0.34 V collector
-peak and 0.15 V LO peak per side. The simulated largest V_CE in the
-performance table is the binding figure.
+The hand budget below uses V_BE from the npn13G2 device tables
+(``python3 -m upmixer.headroom``), a 0.34 V collector peak and a 0.15 V LO
+peak per side. The simulated largest V_CE in the performance table, up to
+3 dB past input P1dB in both modes, is the binding figure.
 
 .. list-table::
    :header-rows: 1
@@ -220,34 +435,159 @@ performance table is the binding figure.
    self-heating on (``make tables``). fT peaks at 352 GHz near
    40 mA/um2 at 27 C.
 
-Power-up
---------
-
-IREF may arrive before, with or after VCC, or not at all. Until IREF flows,
-a detector on the IREF mirror holds the bases of the gm pair, the LO buffer
-tail and the PTAT device at ground through hv nMOS switches (184 ohm at the
-fast corner, so 0.23 kohm at the gm bases with the IF network), and the
-core draws about 2.4 uA. The gm bases are released about 200 ns after the
-others. No npn13G2 carries more than 1 % of its operating current while its
-V_CE is above 1.6 V in any of these orders. ``powerup`` on the extracted
-core at the fast corner, both modes, gives at most 0.003 % with IREF late
-or absent, a largest V_CE of 1.303 V with IREF ramped with the supply, and
-2.4 uA of supply current without IREF.
-
 Layout
 ------
 
-The core (gm pair, quad, LO buffer and bias) is drawn from the kit's PCells
-by ``layout/draw_core.py`` (``make layout``). It is 238.9 by 156.0 um, and
-``signoff run signoff/core.toml`` gives an area of 37 268 um2, zero DRC
+The core is drawn from the kit's PCells by ``layout/draw_core.py``
+(``make layout``). It is 238.9 by 156.0 um, and ``signoff run
+signoff/core.toml`` on commit 2332577 gives an area of 37 268 um2, zero DRC
 errors and an LVS match. The gm pair sits directly under the quad in common
-centroid, the LO buffer beside it, and the bias block below. The output
-balun attaches at the top edge (outp, outn, vcc), the LO tank at the top
-edge above the LO buffer (qbp, qbn), the LO network at the left edge (lip,
-lin, vblo) and the IF network at the bottom edge (bgp, bgn, vbgm). The
-inductors and the balun are not drawn and stay lumped in the top cell, with
-estimated loads for the wires between them and the core.
+centroid, the LO buffer beside it, and the bias block below. Attach the
+output balun at the top edge (outp, outn, vcc), the LO tank at the top edge
+above the LO buffer (qbp, qbn), the LO network at the left edge (lip, lin,
+vblo) and the IF network at the bottom edge (bgp, bgn, vbgm). The inductors
+and the balun are not drawn. Note that the extraction gives capacitance
+only, so the wire inductance and the resistance of the 0.6 um Metal3 LO
+tracks (about 9 ohm end to end) are not simulated.
 
 .. figure:: plots/core_layout.png
 
    The drawn core (``make layout-plot``).
+
+Behavioural model
+-----------------
+
+``model/upmixer.va`` is a Verilog-A model of the top cell with the same
+ports, for transmitter simulations where the transistors are too slow. It
+holds three things:
+
+- the IF port as r_if/2 from each pin to v_ifcm, and the IF low-pass from
+  the port voltage to the gm base voltage as two integrators on internal
+  nodes, with gain h_if, natural frequency f_if and Q q_if;
+- conversion as g vsat tanh(v_base/vsat) times the LO switch
+  tanh(v_LO/v_knee), with g and vsat for each mode, selected by MODE
+  against 1.0 V;
+- LO feedthrough as leak times v_LO for each mode, added to the output EMF,
+  which drives RFOUT through r_out.
+
+It draws i_lp or i_hl from VCC, terminates the LO port in r_lo, loads IREF
+with r_iref and MODE with 100 kohm, and turns off below half of the
+nominal IREF. It uses no event or delay functions, so OpenVAF compiles it
+for ngspice.
+
+The ``model`` bench fits it at each corner from the extracted transistors:
+the IF network's AC response in both modes (the low-pass, off the
+comparison frequencies), five drive steps a mode at 1.0 GHz IF (g at the
+lowest step, vsat at input P1dB), and a run with the IF silent (LO leak,
+LO port resistance). It then runs the model and the transistors at 0.5,
+1.25 and 2.5 GHz IF, -30 dBm, in both modes. The largest difference in
+conversion gain is the row model_agreement, at most 1 dB at every corner.
+v_knee (50 mV) and r_out (50 ohm) are set, not fitted. The balun is not
+modelled apart, because its response over the IF band is folded into g,
+and the agreement row shows that it moves the gain by no more than the
+row's figure. The fitted
+parameters below are from ``make model-records`` on commit 2332577.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - slow
+     - tt
+     - fast
+   * - r_if
+     - ohm
+     - 118.32
+     - 109.98
+     - 101.89
+   * - v_ifcm
+     - V
+     - 1.0342
+     - 0.98608
+     - 0.93174
+   * - h_if
+     -
+     - 0.90821
+     - 0.90124
+     - 0.89346
+   * - f_if
+     - GHz
+     - 1.5919
+     - 1.7031
+     - 1.8347
+   * - q_if
+     -
+     - 0.69625
+     - 0.68737
+     - 0.67313
+   * - g_lp
+     -
+     - 5.4375
+     - 5.5185
+     - 5.4566
+   * - vsat_lp
+     - mV
+     - 133.53
+     - 144.81
+     - 157.86
+   * - g_hl
+     -
+     - 5.6259
+     - 6.2854
+     - 6.7097
+   * - vsat_hl
+     - mV
+     - 210.46
+     - 219.84
+     - 230.36
+   * - r_lo
+     - ohm
+     - 73.684
+     - 82.125
+     - 89.462
+   * - leak_lp
+     -
+     - 0.00024061
+     - 0.00029417
+     - 0.00035438
+   * - leak_hl
+     -
+     - 0.00026134
+     - 0.00053587
+     - 0.00083973
+   * - r_iref
+     - kohm
+     - 11.151
+     - 10.588
+     - 10.019
+   * - i_lp
+     - mA
+     - 17.937
+     - 18.812
+     - 19.849
+   * - i_hl
+     - mA
+     - 28.063
+     - 29.216
+     - 30.638
+
+The model card of each corner gives the same values in SI units (f_if in
+Hz, vsat in V, r_iref in ohm, currents in A). To use the model, compile it
+and load it in ngspice:
+
+::
+
+   make model                 # openvaf model/upmixer.va -o build/model/upmixer.osdi
+
+   * in .spiceinit, or as pre_osdi in a control section
+   osdi build/model/upmixer.osdi
+
+   NMIX ifp ifn lop lon rfout iref mode vcc gnd mixer
+   .model mixer upmixer_va r_if=... (the card of your corner)
+
+Each fit also writes its card as ``model_card.spice`` in the bench's run
+folder. The model holds at the fit's conditions: 3 dBm LO, 100 uA IREF and
+the corner's supply. It does not follow the LO level, the IREF value or the
+supply within a corner, and it has no noise, no AM-to-PM conversion and no
+output match other than r_out.

@@ -378,6 +378,67 @@ that is specified at the typical corner alone, because the supply is
 ff_wcs (2.73 dB), where the slow bipolars run hot, and still 5.7 dB above
 the row.
 
+Compression read against a compressed step
+-------------------------------------------
+
+``compression`` took its small-signal gain as the mean of the three lowest
+drive steps. In low-power mode the third step (-14 dBm) is already 0.48 dB
+compressed at the typical corner, so the reference sat low and the 1 dB
+point was read late. The waveforms of the clean-clone CI run of commit
+077178a gave OP1dB 0.3 to 0.8 dB higher than the same steps read against
+the -30 dBm step alone (high linearity -0.70 against -1.01 dBm at tt,
+-2.10 against -2.41 dBm at slow). The bench and the model now read the
+compression point against the lowest step, which is 16 dB or more below
+input P1dB.
+
+Model filter written as two voltage equations
+---------------------------------------------
+
+The first model wrote the IF low-pass as two voltage contributions, each
+holding the other's time derivative. ngspice stopped the first transient
+at 35 ps with a time step too small at the IF source node, because the pair
+forms a higher-index system that the integrator can't start. The low-pass
+is now two integrators with unit conductance on the internal nodes, base
+and rate, so every state has its own capacitance term.
+
+Floating IF port in the model
+-----------------------------
+
+The model's IF port was one resistor between IFP and IFN. With the bench's
+floating IF source nothing held the common mode, and the operating point
+failed gmin and source stepping before it fell back to a transient start.
+Each IF pin now terminates in half of r_if to the common-mode level v_ifcm,
+which the fit reads from the transistors (0.93 to 1.03 V over the corners),
+and the LO port is terminated to a centre node with 1 Mohm to ground, like
+the AC-coupled port on chip.
+
+Model bench time
+----------------
+
+The first ``model`` bench used six drive steps a mode and 2.8 ns steps at
+the fit frequency, and took 11 min at the typical corner alone on an idle
+machine. Five steps a mode still bracket input P1dB at every corner, and
+one IF period after 1.4 ns reads the fit frequency, so the steps end at
+2.4 ns. The slow and fast corners then took about 5 min each, side by
+side.
+
+Filter capacitor fault on the transistors
+-----------------------------------------
+
+The planted fault ``filter_cap`` halves the IF shunt capacitors. In CI it
+is held to the model's row model_reject_2g5, because the model's IF
+low-pass is refitted from the faulty network at every corner, and
+``model_filter`` gave 3.57 dB against the 5 dB limit at the typical corner
+(``signoff sim signoff/upmixer.toml model_filter --corner tt`` on the
+patched tree). A second entry on the transistors' row if_reject_2g5 is not
+planted, because ``if_response`` takes about 20 min a corner and a fault
+reruns it at all three. The transistor bench was run once on the patched
+tree instead (``signoff sim signoff/upmixer.toml if_response --corner tt``,
+commit 5e4d86b with the patch applied in a copy, 24 min). It gave a
+rejection of 3.63 dB at 2.5 GHz against the 5 dB row, so if_reject_2g5
+misses too, and the model's 3.57 dB follows the transistors within
+0.06 dB.
+
 Current density
 ---------------
 

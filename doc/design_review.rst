@@ -157,8 +157,8 @@ fast corners unless a row names fewer.
        6.5 min a corner.
      - ``compression`` and ``powerup`` are command benches that run one
        ngspice deck a mode side by side.
-     - The CI wall time on a clean clone, given in the closing figures of
-       the design notes
+     - The wall time of ``signoff run signoff/upmixer.toml``, given in the
+       README
    * - R16
      - low
      - The datasheet said that the quad base drop does not follow the

@@ -28,9 +28,26 @@ def opening(title, mode, params):
 """
 
 
+def drive_steps(levels, stop, stem, vectors):
+    """Control section that steps the IF drive and writes one file a step."""
+    steps = " ".join(str(level) for level in levels)
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+foreach level {steps}
+  alterparam pif=$level
+  reset
+  tran 0.25p {stop} 0 0.25p
+  set name = {stem}_{{$level}}.txt
+  wrdata $name {vectors}
+  destroy all
+end
+.endc
+"""
+
+
 def compression_deck(mode):
     nodes = " ".join(["v(rfout)", "v(ifa)", "v(ifb)", *post.probe_nodes()])
-    steps = " ".join(str(level) for level in COMPRESSION_LEVELS[mode])
     outputs = [f"compression_mode{mode}_{level}.txt" for level in COMPRESSION_LEVELS[mode]]
     return outputs, opening("compression", mode, "pif=-30") + f"""
 * IF tone, EMF for pif available
@@ -40,19 +57,7 @@ VIF ifa ifb SIN(0 {{aif}} 1.25G)
 * a control-section save is lost at reset
 .save {nodes}
 
-.control
-set wr_singlescale
-set wr_vecnames
-foreach level {steps}
-  alterparam pif=$level
-  reset
-  tran 0.25p 2.4n 0 0.25p
-  set name = compression_mode{mode}_{{$level}}.txt
-  wrdata $name {nodes}
-  destroy all
-end
-.endc
-
+{drive_steps(COMPRESSION_LEVELS[mode], "2.4n", f"compression_mode{mode}", nodes)}
 .end
 """
 

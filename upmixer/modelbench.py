@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, post
-from .benches import run_ngspice
+from .benches import drive_steps, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -112,7 +112,6 @@ wrdata {output} base port
 def sweep_deck(title, mode, levels, freq, stop, stem, card):
     """One model deck that steps the IF drive."""
     vectors = "v(rfout) v(ifa) v(ifb)"
-    steps = " ".join(str(level) for level in levels)
     return f"""* {title}, mode {mode}
 
 {circuit(card)}.param mode_high={mode} plo=3 pif=-30
@@ -121,19 +120,7 @@ VIF ifa ifb SIN(0 {{aif}} {freq:.6g})
 
 .save {vectors}
 
-.control
-set wr_singlescale
-set wr_vecnames
-foreach level {steps}
-  alterparam pif=$level
-  reset
-  tran 0.25p {stop:.4g} 0 0.25p
-  set name = {stem}_{{$level}}.txt
-  wrdata $name {vectors}
-  destroy all
-end
-.endc
-
+{drive_steps(levels, f"{stop:.4g}", stem, vectors)}
 .end
 """
 

@@ -14,22 +14,22 @@ The IF input network is a doubly terminated second-order Butterworth low-pass wh
 
 ## Results
 
-The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commit b452a32, over the typical, slow and fast corners. Every figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. The model row is not measured, because the Verilog-A model is not built yet. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic.
+The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commit 2332577, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0399 | dB | tt | 6.0399 | 6.0399 | met |
 | Whole circuit up-converts, both modes, every corner | at least -3 | 5.7132 | dB | fast | 5.7132 | 6.0399 | met |
 | SSB conversion gain, low-power mode | at least -3 | 5.7132 | dB | fast | 5.7132 | 6.0399 | met |
-| Output 1 dB compression, high-linearity mode | at least -4 | -2.099 | dBm | slow | -2.099 | 0.17701 | met |
-| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.5103 | dB | tt | 4.5103 | 4.5103 | met |
+| Output 1 dB compression, high-linearity mode | at least -4 | -2.4091 | dBm | slow | -2.4091 | -0.13632 | met |
+| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.796 | dB | tt | 4.796 | 4.796 | met |
 | Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.5988 | dB | fast | 5.5988 | 7.227 | met |
 | Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6616 | dB | slow | 1.1168 | 1.6616 | met |
 | Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.0063693 | dB | fast | 0 | 0.0063693 | met |
 | LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.631 | dB | tt sample 18 | 28.631 | 50.063 | met |
 | Supply power, high-linearity mode | at most 75 | 70.117 | mW | tt | 70.117 | 70.117 | met |
 | Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5452 | V | fast | 1.4816 | 1.5452 | met |
-| Verilog-A model against transistors on conversion gain, worse mode | at most 1 |  | dB |  |  |  | not measured |
+| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20281 | dB | slow | 0.077523 | 0.20281 | met |
 | SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0399 | dB | tt | 6.0399 | 6.0399 | met (stretch) |
 | Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.781 | dB | tt | 12.781 | 12.781 | met (stretch) |
 | gm pair current, MODE at 0 V (low power near 10 mA, high linearity near 20 mA) | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
@@ -41,12 +41,19 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commi
 | As above, IREF 1 us after the supply | at most 1 | 0.002996 | % | fast | 0.002996 | 0.002996 | met |
 | As above, IREF absent | at most 1 | 0.0029958 | % | fast | 0.0029958 | 0.0029958 | met |
 | Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 2.3893 | uA | fast | 2.3893 | 2.3893 | met |
+| Model: SSB conversion gain, low-power mode | at least -3 | 5.6796 | dB | fast | 5.6796 | 6.0564 | met |
+| Model: output 1 dB compression, high-linearity mode | at least -4 | -2.4532 | dBm | slow | -2.4532 | -0.14577 | met |
+| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.7195 | dB | tt | 4.7195 | 4.7195 | met |
+| Model: gain at 1.25 GHz IF above gain at 2.5 GHz IF | at least 5 | 5.6645 | dB | fast | 5.6645 | 7.078 | met |
+| Model: gain spread from 0.1 to 1.25 GHz IF | at most 2 | 1.5179 | dB | slow | 1.1745 | 1.5179 | met |
+| Model: largest gain rise toward higher IF from 0.1 to 1.25 GHz | at most 0.1 | 0 | dB | tt | 0 | 0 | met |
+| Model: gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.678 | dB | tt | 12.678 | 12.678 | met (stretch) |
 
-`signoff run signoff/core.toml` on the same commit checks the drawn core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The Verilog-A model, its agreement row and the IF filter fault stand in `signoff/pending`, which CI prints.
+`signoff run signoff/core.toml` on the same commit checks the drawn core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults of the mixer, a crossed LO pair and an IF shunt capacitor at half value, are caught by function_tt and by the model's model_reject_2g5. `signoff/pending` is empty. The whole run took 29 min on 8 cores. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11, KLayout's Python module in the interpreter that `$PYTHON_EXE` names, Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, Python 3.11, KLayout's Python module in the interpreter that `$PYTHON_EXE` names, Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
 Run the main job, the conversion bench at the typical corner:
 
@@ -60,7 +67,7 @@ Run the tests, which are the pytest tests followed by the whole sign-off of both
 make test
 ```
 
-Both commands install the Python packages in `requirements.txt` first and draw the core (`make layout`, which writes `build/layout/upmixer_core.gds`). Every mixer bench simulates the netlist that signoff extracts from that drawing. `make bench BENCH=compression CORNER=slow` runs one bench at one corner, `make crossings` runs the block benches at the crossings of the corner ranges, `make layout-plot` redraws the layout picture, and `make tables` regenerates the npn13G2 device tables.
+Both commands install the Python packages in `requirements.txt` first, draw the core (`make layout`, which writes `build/layout/upmixer_core.gds`) and compile the Verilog-A model (`make model`, which writes `build/model/upmixer.osdi`). Every mixer bench simulates the netlist that signoff extracts from that drawing. `make bench BENCH=compression CORNER=slow` runs one bench at one corner, `make model-records` fits the model at every corner and records its long IF sweep, two-tone OIP3 and compression in Model records, `make crossings` runs the block benches at the crossings of the corner ranges, `make layout-plot` redraws the layout picture, and `make tables` regenerates the npn13G2 device tables.
 
 ## Ports
 
@@ -79,8 +86,9 @@ Both commands install the Python packages in `requirements.txt` first and draw t
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the core `upmixer_core` and the top cell `upmixer` |
 | `benches/` | ngspice testbenches named after the figures they print, the device-table decks and the crossings configuration |
-| `upmixer/` | measurement functions, bench post-processing, the benches run one deck a mode, the crossings run, device tables and plots |
+| `upmixer/` | measurement functions, bench post-processing, the benches run one deck a mode, the model fit and its benches, the model records, the crossings run, device tables and plots |
+| `model/` | the Verilog-A model of the top cell |
 | `layout/` | the script that draws the core from the kit's PCells, and its picture |
 | `signoff/` | the mixer's sign-off configuration, the drawn core's, the locked limits and the open list |
-| `tests/` | pytest tests of the measurement functions, probe tables, crossings table and device tables, and the planted faults |
-| `doc/` | datasheet, design review and design notes |
+| `tests/` | pytest tests of the measurement functions, model fit, probe tables, crossings table and device tables, and the planted faults |
+| `doc/` | datasheet, model records, design review and design notes |

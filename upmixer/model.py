@@ -5,7 +5,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from .measure import MeasureError, compression_point
+from .measure import MeasureError, compression_point, emf_for_available_dbm
 
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 50.0
@@ -137,6 +137,10 @@ class Card:
     def items(self):
         return [(field.name, getattr(self, field.name)) for field in fields(self)]
 
+    def lowpass(self):
+        """Gain, natural frequency and Q from the source EMF to the gm bases."""
+        return self.h_if * self.r_if / (self.r_if + SOURCE_OHMS), self.f_if, self.q_if
+
 
 @dataclass
 class NetworkRun:
@@ -167,7 +171,7 @@ def base_amplitude(network, emf, freq):
 
 
 def emf_from_dbm(dbm):
-    return math.sqrt(8.0 * SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0))
+    return emf_for_available_dbm(dbm, SOURCE_OHMS)
 
 
 def fit_mode(network, run, knee=KNEE_VOLTS):
@@ -200,7 +204,7 @@ def fit_mode(network, run, knee=KNEE_VOLTS):
 def model_output_dbm(card, mode, drive_dbm, freq, knee=KNEE_VOLTS, lo_emf=None):
     """Sideband power that the model gives for a drive, from its describing functions."""
     gain, saturation = (card.g_lp, card.vsat_lp) if mode == "lp" else (card.g_hl, card.vsat_hl)
-    network = (card.h_if * card.r_if / (card.r_if + SOURCE_OHMS), card.f_if, card.q_if)
+    network = card.lowpass()
     lo_volts = lo_emf * card.r_lo / (card.r_lo + SOURCE_OHMS)
     switch = switch_fundamental(lo_volts, knee)
     divider = LOAD_OHMS / (LOAD_OHMS + card.r_out)
@@ -212,18 +216,22 @@ def model_output_dbm(card, mode, drive_dbm, freq, knee=KNEE_VOLTS, lo_emf=None):
     return np.array(powers)
 
 
+def fit_filter(network_run):
+    """The IF port's termination and low-pass as model parameters, and the fitted low-pass."""
+    network = fit_lowpass(network_run.freqs, np.abs(network_run.base_over_emf))
+    gain, natural, quality = network
+    r_if = port_resistance(network_run.port_share)
+    return {"r_if": r_if, "h_if": gain * (r_if + SOURCE_OHMS) / r_if, "f_if": natural, "q_if": quality}, network
+
+
 def fit(network_run, modes, knee=KNEE_VOLTS):
     """Every model parameter from the network run and both modes' runs."""
-
-    # low-pass from EMF to the gm bases, and the port's termination
-    network = fit_lowpass(network_run.freqs, np.abs(network_run.base_over_emf))
-    r_if = port_resistance(network_run.port_share)
-    h_if = network[0] * (r_if + SOURCE_OHMS) / r_if
+    port, network = fit_filter(network_run)
 
     fitted = {mode: fit_mode(network, run, knee) for mode, run in modes.items()}
     lp, hl = modes["lp"], modes["hl"]
     return Card(
-        r_if=r_if, v_ifcm=0.5 * (lp.if_common_volts + hl.if_common_volts), h_if=h_if, f_if=network[1], q_if=network[2],
+        **port, v_ifcm=0.5 * (lp.if_common_volts + hl.if_common_volts),
         g_lp=fitted["lp"]["g"], vsat_lp=fitted["lp"]["vsat"],
         g_hl=fitted["hl"]["g"], vsat_hl=fitted["hl"]["vsat"],
         r_lo=0.5 * (fitted["lp"]["r_lo"] + fitted["hl"]["r_lo"]), v_knee=knee,

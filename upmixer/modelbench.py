@@ -1,6 +1,5 @@
 """Model fit and agreement benches"""
 
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -40,6 +39,11 @@ MODEL_LEVELS = tuple(range(-30, 3))
 # model IF response on the 50 MHz grid, 3.75 GHz alone
 GRID_DBM = -50
 GRID_TONES = tuple(step * post.GRID for step in range(1, 81))
+
+
+def newman_phase(number, count):
+    """Newman's phases keep a multitone's crest low."""
+    return 180.0 * number**2 / count % 360
 
 
 def tag(freq):
@@ -164,8 +168,8 @@ def network_runs(folder):
     return [Run(f"network_mode{mode}", network_deck(mode, f"network_mode{mode}.txt"), [f"network_mode{mode}.txt"]) for mode in MODES]
 
 
-def fit_network(folder):
-    """Second-order low-pass through both modes' responses, off the comparison frequencies."""
+def network_run(folder):
+    """Both modes' IF network responses, averaged, off the comparison frequencies."""
     responses = [read_network(folder / f"network_mode{mode}" / f"network_mode{mode}.txt") for mode in MODES]
     freqs = responses[0][0]
     if any(len(response[0]) != len(freqs) or np.any(response[0] != freqs) for response in responses):
@@ -180,11 +184,16 @@ def fit_network(folder):
     used = (freqs >= NETWORK_BAND[0]) & (freqs <= NETWORK_BAND[1])
     for freq in COMPARE_FREQS:
         used &= np.abs(freqs / freq - 1) > EXCLUDED_SHARE
-    gain, natural, quality = model.fit_lowpass(freqs[used], base[used])
-    error = model.fit_error_db(freqs[used], base[used], gain, natural, quality)
-    print(f"network: {np.count_nonzero(used)} points from {freqs[used][0] / 1e9:.3g} to {freqs[used][-1] / 1e9:.3g} GHz, "
+    return model.NetworkRun(freqs[used], base[used], float(port[0]))
+
+
+def report_filter(run, card):
+    """The low-pass fit's points and largest error."""
+    gain, natural, quality = card.lowpass()
+    error = model.fit_error_db(run.freqs, run.base_over_emf, gain, natural, quality)
+    print(f"network: {len(run.freqs)} points from {run.freqs[0] / 1e9:.3g} to {run.freqs[-1] / 1e9:.3g} GHz, "
           f"gain {gain:.4f}, {natural / 1e9:.4f} GHz, Q {quality:.4f}, largest error {error:.3f} dB")
-    return model.NetworkRun(freqs[used], base[used], float(port[0] / 1.0)), (gain, natural, quality), error
+    post.report("fit_network_error_db", error)
 
 
 def tone_columns(path):
@@ -265,16 +274,23 @@ def model_compression_runs(card):
     return runs
 
 
+def compression_curve(paths):
+    """Drive and output of 1.25 GHz steps in order of drive, and their compression point."""
+    drives, outputs = [], []
+    for path in paths:
+        columns = measure.read_waveforms(path)
+        drives.append(post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, SHORT_WINDOW))
+        outputs.append(post.output_dbm(columns, post.RF_FREQ, SHORT_WINDOW))
+    order = np.argsort(drives)
+    drives, outputs = np.array(drives)[order], np.array(outputs)[order]
+    return drives, outputs, measure.compression_point(drives, outputs, small_signal_points=1)
+
+
 def model_compression(folder):
     figures = {}
     for mode in MODES:
-        drives, outputs = [], []
-        for level in MODEL_LEVELS:
-            columns = measure.read_waveforms(folder / f"model_compression_mode{mode}" / f"compression_{level}.txt")
-            drives.append(post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, SHORT_WINDOW))
-            outputs.append(post.output_dbm(columns, post.RF_FREQ, SHORT_WINDOW))
-        order = np.argsort(drives)
-        ip1db, op1db = measure.compression_point(np.array(drives)[order], np.array(outputs)[order], small_signal_points=1)
+        paths = [folder / f"model_compression_mode{mode}" / f"compression_{level}.txt" for level in MODEL_LEVELS]
+        _, _, (_, op1db) = compression_curve(paths)
         figures[f"op1db_{MODES[mode]}_dbm"] = op1db
     figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
     return figures
@@ -299,10 +315,10 @@ def model_bench(folder):
     run_all(folder, runs)
 
     # fit
-    network_run, network, error = fit_network(folder)
+    network = network_run(folder)
     modes = {MODES[mode]: read_mode(folder, mode) for mode in MODES}
-    card = model.fit(network_run, modes)
-    post.report("fit_network_error_db", error)
+    card = model.fit(network, modes)
+    report_filter(network, card)
     print_card(card, folder)
 
     # the compiled model in the same conditions
@@ -327,18 +343,16 @@ def model_bench(folder):
 def filter_bench(folder):
     """The model's IF response with only its low-pass fitted, since the rows are gain ratios."""
     run_all(folder, network_runs(folder))
-    network_run, network, error = fit_network(folder)
-    r_if = model.port_resistance(network_run.port_share)
-    card = model.Card(r_if=r_if, v_ifcm=1.0, h_if=network[0] * (r_if + model.SOURCE_OHMS) / r_if, f_if=network[1], q_if=network[2],
-                      g_lp=1.0, vsat_lp=10.0, g_hl=1.0, vsat_hl=10.0, r_lo=100.0, v_knee=model.KNEE_VOLTS,
+    network = network_run(folder)
+    port, _ = model.fit_filter(network)
+    card = model.Card(**port, v_ifcm=1.0, g_lp=1.0, vsat_lp=10.0, g_hl=1.0, vsat_hl=10.0, r_lo=100.0, v_knee=model.KNEE_VOLTS,
                       leak_lp=0.0, leak_hl=0.0, r_out=model.OUTPUT_OHMS, r_iref=9e3, i_lp=0.0, i_hl=0.0)
-    post.report("fit_network_error_db", error)
+    report_filter(network, card)
     post.report("fit_f_if_ghz", card.f_if / 1e9)
     post.report("fit_q_if", card.q_if)
 
-    # Newman phases keep the multitone's crest low
-    count = len(GRID_TONES)
-    tones = [(freq, GRID_DBM, 180.0 * number**2 / count % 360) for number, freq in enumerate(GRID_TONES)]
+    # the 50 MHz grid with 3.75 GHz apart
+    tones = [(freq, GRID_DBM, newman_phase(number, len(GRID_TONES))) for number, freq in enumerate(GRID_TONES)]
     band = [tone for tone in tones if tone[0] != 3.75e9]
     third = [(3.75e9, GRID_DBM, 0)]
     run_all(folder, [Run("model_grid", tone_deck("model IF response", 0, band, post.GRID_WINDOW[1], "grid.txt", card), ["grid.txt"]),

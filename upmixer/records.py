@@ -1,7 +1,6 @@
 """Model records: long IF sweep, two-tone OIP3 and compression in each mode"""
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import numpy as np
 
 from . import measure, post
 from .benches import run_ngspice
+from .modelbench import compression_curve, if_sources, newman_phase
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/upmixer.toml"
@@ -37,23 +37,6 @@ TWO_TONE_WINDOW = (2e-9, 42e-9)
 COMPRESSION_DBM = tuple(range(-30, 3))
 
 
-def newman_phase(number, count):
-    return 180.0 * number**2 / count % 360
-
-
-def emf(dbm):
-    return math.sqrt(8.0 * post.SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0))
-
-
-def tone_chain(tones):
-    lines = []
-    for number, (freq, dbm, phase) in enumerate(tones):
-        plus = "ifa" if number == 0 else f"ifs{number}"
-        minus = "ifb" if number == len(tones) - 1 else f"ifs{number + 1}"
-        lines.append(f"VIF{number} {plus} {minus} SIN(0 {emf(dbm):.6g} {freq:.6g} 0 0 {phase:.4g})")
-    return "\n".join(lines)
-
-
 def deck(title, mode, header, card, tones, stop, output):
     return f"""* {title}, mode {mode}
 
@@ -63,8 +46,7 @@ def deck(title, mode, header, card, tones, stop, output):
 
 NDUT ifp ifn lop lon rfout iref mode vcc 0 mixer
 {card}
-{tone_chain(tones)}
-
+{if_sources(tones)}
 .save v(rfout) v(ifa) v(ifb)
 
 .control
@@ -147,14 +129,7 @@ def two_tone(folder, name):
 
 
 def compression(folder, name):
-    drives, outputs = [], []
-    for level in COMPRESSION_DBM:
-        columns = measure.read_waveforms(folder / f"compression_{name}_{level}" / "compression.txt")
-        drives.append(post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.SHORT_WINDOW))
-        outputs.append(post.output_dbm(columns, post.RF_FREQ, post.SHORT_WINDOW))
-    order = np.argsort(drives)
-    drives, outputs = np.array(drives)[order], np.array(outputs)[order]
-    return drives, outputs, measure.compression_point(drives, outputs, small_signal_points=1)
+    return compression_curve([folder / f"compression_{name}_{level}" / "compression.txt" for level in COMPRESSION_DBM])
 
 
 def corner_records(corner, build):

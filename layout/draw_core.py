@@ -1,13 +1,9 @@
 # Mixer core layout
 
-import os
-import sys
+import klayout.db as db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+from bias import place_bias
+from primitives import at, block, diagonal, insert, label, new_layout, place, rect, stack, tap, via_array, write
 
 # device sizes from the schematics, in um
 SIZES = {
@@ -27,132 +23,27 @@ SIZES = {
     "tie": ("ptap1", {"w": 1, "l": 1}),
 }
 
-GRID = 0.005
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0),
-    "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0),
-    "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "TV1": (125, 0), "TV2": (133, 0),
-}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-# via above each metal: layer, size, space, space across an array of more than 3 x 3, enclosure below and above
-VIAS = {
-    "M1": ("V1", 0.19, 0.22, 0.29, 0.05, 0.05),
-    "M2": ("V2", 0.19, 0.22, 0.29, 0.05, 0.05),
-    "M3": ("V3", 0.19, 0.22, 0.29, 0.05, 0.05),
-    "M4": ("V4", 0.19, 0.22, 0.29, 0.05, 0.05),
-    "M5": ("TV1", 0.42, 0.42, 0.42, 0.1, 0.42),
-    "TM1": ("TV2", 0.9, 1.06, 1.06, 0.5, 0.5),
-}
 
-layout = db.Layout()
-layout.dbu = 0.001
-devices = {}
+def device(cell, kind, x, y, flip=False, rotate=0):
+    """Place a device of one of the sizes above, mirrored about its own x axis by flip and then turned by
+    rotate quarter turns."""
+    name, params = SIZES[kind]
+    values = {key: value * 1e-6 if key in "wl" else value for key, value in params.items()}
+    return place(cell, name, values, x, y, flip, rotate)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(cell, metal, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    cell.shapes(layout.layer(*LAYERS[metal])).insert(box)
-    return box
-
-
-def label(cell, metal, text, x, y):
-    cell.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def via_array(cell, lower, x1, y1, x2, y2):
-    """Fill a box with vias from the metal lower to the one above, inside both enclosures."""
-    name, size, space, space_across, below, above = VIAS[lower]
-    margin = max(below, above)
-    x1, x2, y1, y2 = min(x1, x2) + margin, max(x1, x2) - margin, min(y1, y2) + margin, max(y1, y2) - margin
-    columns = int((x2 - x1 + space + 1e-9) // (size + space))
-    rows = int((y2 - y1 + space_across + 1e-9) // (size + space_across))
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for {name} in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
-    left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-    bottom = snap((y1 + y2 - rows * size - (rows - 1) * space_across) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * (size + space), bottom + row * (size + space_across)
-            rect(cell, name, x, y, x + size, y + size)
-
-
-def stack(cell, bottom, top, x1, y1, x2, y2):
-    """Metal on every level from bottom to top over the box, joined by full via arrays."""
-    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    for metal in levels:
-        rect(cell, metal, x1, y1, x2, y2)
-    for lower in levels[:-1]:
-        via_array(cell, lower, x1, y1, x2, y2)
-
-
-def tap(cell, x, y, bottom, top, upright=False):
-    """A 6 mA via stack from a lower metal up to a top metal at (x, y), each pad only as large as its vias
-    need: fifteen vias a level to Metal5, six TopVia1 and one TopVia2. An upright one stands its TopVia1
-    in a column, so that its TopMetal1 is no wider than a trunk."""
-    stack(cell, bottom, "M5", x - 1.1, y - 0.77, x + 1.1, y + 0.77)
-    a, b = (1.05, 1.47) if upright else (1.47, 1.05)
-    rect(cell, "M5", x - a + 0.22, y - b + 0.32, x + a - 0.22, y + b - 0.32)
-    rect(cell, "TM1", x - a, y - b, x + a, y + b)
-    via_array(cell, "M5", x - a, y - b, x + a, y + b)
-    if top == "TM2":
-        stack(cell, "TM1", "TM2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-
-
-def diagonal(cell, metal, x0, y0, x1, y1):
-    """A 45 degree run between two verticals, from (x0, y0) down to (x1, y1), every vertex on the grid.
-    Across the run it is 2.0 um wide on TopMetal2 and 1.7 um on TopMetal1."""
-    assert abs(abs(x1 - x0) - (y0 - y1)) < 1e-6, "the run must fall at 45 degrees"
-    c, h = (1.415, 1.0) if metal == "TM2" else (1.2, 1.05)
-    s = 1 if x1 > x0 else -1
-    points = [(x0 - s * h, y0 + h - c), (x0 - s * h, y0 + 0.5), (x0 + s * h, y0 + 0.5), (x0 + s * h, y0 + c - h),
-              (x1 + s * h, y1 + c - h), (x1 + s * h, y1 - 0.5), (x1 - s * h, y1 - 0.5), (x1 - s * h, y1 + h - c)]
-    polygon = db.DPolygon([db.DPoint(snap(px), snap(py)) for px, py in points])
-    cell.shapes(layout.layer(*LAYERS[metal])).insert(polygon)
-
-
-def device(kind):
-    if kind not in devices:
-        name, params = SIZES[kind]
-        values = {key: value * 1e-6 if key in "wl" else value for key, value in params.items()}
-        devices[kind] = layout.create_cell(name, "SG13_dev", values)
-    return devices[kind]
-
-
-def place(cell, kind, x, y, flip=False, rotate=0):
-    """Place a device, mirrored about its own x axis by flip and then turned by rotate quarter turns."""
-    transform = db.DTrans(rotate, flip, db.DVector(snap(x), snap(y)))
-    cell.insert(db.DCellInstArray(device(kind).cell_index(), transform))
-    return transform
-
-
-def at(x, y, flip, u1, v1, u2, v2):
-    """A box in a device's own frame, for the device placed at (x, y) and perhaps flipped."""
-    sign = -1 if flip else 1
-    return x + u1, min(y + sign * v1, y + sign * v2), x + u2, max(y + sign * v1, y + sign * v2)
-
-
-def turned(transform, u1, v1, u2, v2):
-    """A box in a placed device's own frame, turned into the cell's: left, bottom, right, top."""
-    box = transform * db.DBox(u1, v1, u2, v2)
-    return box.left, box.bottom, box.right, box.top
-
-
-def rsil_heads(kind, transform):
+def rsil_heads(kind, resistor):
     """The Metal1 heads of a placed rsil: the near one at its origin, then the far one."""
     width, length = SIZES[kind][1]["w"], SIZES[kind][1]["l"]
     heads = (db.DBox(0.02, -0.33, width - 0.02, -0.07), db.DBox(0.02, length + 0.07, width - 0.02, length + 0.33))
-    return [transform * head for head in heads]
+    return [resistor.trans * head for head in heads]
 
 
 def mos_fingers(cell, kind):
     """Place an nMOS; its finger width and the x of its source and drain strips."""
     params = SIZES[kind][1]
     pitch = params["l"] + 0.38
-    place(cell, kind, 0, 0)
+    device(cell, kind, 0, 0)
     return params["w"] / params["ng"], [0.15 + n * pitch for n in range(params["ng"] + 1)]
 
 
@@ -168,7 +59,7 @@ def gate_bar(cell, kind, bottom):
     return start + count * 0.34 - 0.13
 
 
-def sink(kind, name):
+def sink(layout, kind, name):
     """A keep-alive nMOS: gates on a poly bar under the fingers, drains joined by a Metal2 bar above them
     and sources down to a Metal2 bus over a substrate tie."""
     cell = layout.create_cell(name)
@@ -197,13 +88,13 @@ def sink(kind, name):
 
     # tie the substrate under the source bus
     for x in range(0, int(strips[-1]) + 1, 2):
-        place(cell, "tie", x, -4.6)
+        device(cell, "tie", x, -4.6)
         via_array(cell, "M1", x + 0.08, -4.52, x + 0.92, -3.68)
     rect(cell, "M2", strips[0] - 0.3, -4.52, strips[-1] + 0.3, -3.4)
     return cell, {"gate": gate, "bar": bar, "source": source, "drain": drain}
 
 
-def wired_mos(kind, bus):
+def wired_mos(layout, kind, bus):
     """An nMOS cell with its gates on a poly bar, sources down to a Metal2 bus and drains up to a Metal3 bus."""
     cell = layout.create_cell(f"{kind}_wired")
     finger, strips = mos_fingers(cell, kind)
@@ -229,7 +120,7 @@ def wired_mos(kind, bus):
 
     # tie the substrate under the source bus
     for x in range(0, int(strips[-1]) + 1, 2):
-        place(cell, "tie", x, -1.5 - bus / 2)
+        device(cell, "tie", x, -1.5 - bus / 2)
         via_array(cell, "M1", x + 0.08, -1.42 - bus / 2, x + 0.92, -0.58 - bus / 2)
     return cell, {"gate": gate, "source": source, "drain": drain}
 
@@ -293,14 +184,13 @@ def quad_x(column):
     return (column - 3.5) * QUAD_PITCH
 
 
-def quad():
+def quad(layout):
     cell = layout.create_cell("quad")
     edge = QUAD_EDGE
 
     def box(x, row, u1, v1, u2, v2):
         """A box at a quad device, u across from its emitter centre and v out toward its collector."""
-        y, sign = (QUAD_ROW, -1) if row == 0 else (-QUAD_ROW, 1)
-        return x + u1, min(y + sign * v1, y + sign * v2), x + u2, max(y + sign * v1, y + sign * v2)
+        return at(x, QUAD_ROW if row == 0 else -QUAD_ROW, row == 0, u1, v1, u2, v2)
 
     # plan the output channel, a run of the collector nets of each row right under the collector bars
     # An end run carries two switches, 3 mA on average, and a middle run four, 6 mA at its riser.
@@ -361,7 +251,7 @@ def quad():
     for name, (row, column, collector, base) in QUAD.items():
         x = quad_x(column)
         flip = row == 0
-        place(cell, "quad", x - 0.925, QUAD_ROW if flip else -QUAD_ROW, flip)
+        device(cell, "quad", x - 0.925, QUAD_ROW if flip else -QUAD_ROW, flip)
 
         # drop the collector into its run
         # 1.5 mA on average, four vias a level. The Metal2 pad stays 0.9 um clear of the emitter's.
@@ -457,6 +347,8 @@ GM_PITCH = 5.8
 GM_FACE = 3.33
 GM_CHANNEL = 16.5
 GM_RESISTOR = 4.2
+# outer emitter buses, above and below the middle one
+GM_BUS = GM_CHANNEL + GM_FACE + GM_RESISTOR + SIZES["gm_emitter"][1]["l"] + 0.2
 BASE_SPINES = (-1.25, 0.0, 1.25)
 
 
@@ -464,24 +356,21 @@ def gm_x(column):
     return (column - 4.5) * GM_PITCH
 
 
-def gm_pair():
+def gm_pair(layout):
     cell = layout.create_cell("gm_pair")
     width, length = SIZES["gm_emitter"][1]["w"], SIZES["gm_emitter"][1]["l"]
     ends = (gm_x(0) - 2.0, gm_x(9) + 2.0)
     emitters = []
 
-    def box(x, y, flip, u1, v1, u2, v2):
-        """A box at a gm device, u across and v out toward its collector."""
-        sign = -1 if flip else 1
-        return x + u1, min(y + sign * v1, y + sign * v2), x + u2, max(y + sign * v1, y + sign * v2)
-
-    # lay the collector tracks, one net on each half of a channel
+    # lay the collector tracks, one net on each half of a channel, the upper channel's keyed 1 and the
+    # lower one's -1
     # A quarter's ten devices carry 6 mA, taken off at its middle column, so each side carries 2.4 mA on
     # 1.2 um of Metal3.
     tracks = {}
-    for channel, nets in ((GM_CHANNEL, ("gcp", "gcn")), (-GM_CHANNEL, ("gcn", "gcp"))):
+    for half, nets in ((1, ("gcp", "gcn")), (-1, ("gcn", "gcp"))):
+        channel = half * GM_CHANNEL
         for net, (x1, x2) in zip(nets, ((gm_x(0) - 0.5, gm_x(4) + 0.5), (gm_x(5) - 0.5, gm_x(9) + 0.5))):
-            tracks[channel, net] = rect(cell, "M3", x1, channel - 0.6, x2, channel + 0.6)
+            tracks[half, net] = rect(cell, "M3", x1, channel - 0.6, x2, channel + 0.6)
 
     # lay the base tracks, one net on each half of a row
     bases = {}
@@ -499,8 +388,7 @@ def gm_pair():
     # passes 4 mA, from the seventh column on. The middle one (1.2 mA a column) is Metal3 and Metal4, then
     # also Metal5, clear of the emitter trunks where they cross it. An outer one (0.6 mA a column) is
     # Metal5, then also Metal4, two levels above the quad's LO tracks.
-    top = GM_CHANNEL + GM_FACE + GM_RESISTOR + length + 0.2
-    buses = [db.DBox(ends[0], y - 1.0, ends[1] + 14.0, y + 1.0) for y in (top, 0.0, -top)]
+    buses = [db.DBox(ends[0], y - 1.0, ends[1] + 14.0, y + 1.0) for y in (GM_BUS, 0.0, -GM_BUS)]
     widened = gm_x(6) - 0.5
     for n, bus in enumerate(buses):
         if n == 1:
@@ -510,7 +398,8 @@ def gm_pair():
         stack(cell, "M4", "M5", widened, bus.bottom, bus.right, bus.top)
 
     for row, names in enumerate(GM_ROWS):
-        channel = GM_CHANNEL if row < 2 else -GM_CHANNEL
+        half = 1 if row < 2 else -1
+        channel = half * GM_CHANNEL
         flip = row % 2 == 0
         y = channel + (GM_FACE if flip else -GM_FACE)
         sign = -1 if flip else 1
@@ -519,33 +408,33 @@ def gm_pair():
             side, letter = name[0], name[1].lower()
             net = "gcp" if side == "1" else "gcn"
             outward = -1 if column < 5 else 1
-            place(cell, "gm", x, y, flip)
+            device(cell, "gm", x, y, flip)
 
             # drop the collector into its track
-            track = tracks[channel, net]
+            track = tracks[half, net]
             assert track.left <= x <= track.right, f"XQ{name} is not over its {net} track"
-            rect(cell, "M1", *box(x, y, flip, -0.5, 1.01, 0.5, 1.95))
-            via_array(cell, "M1", *box(x, y, flip, -0.5, 1.55, 0.5, 1.95))
-            rect(cell, "M2", *box(x, y, flip, -0.5, 1.55, 0.5, GM_FACE))
-            via_array(cell, "M2", *box(x, y, flip, -0.5, GM_FACE - 0.6, 0.5, GM_FACE))
+            rect(cell, "M1", *at(x, y, flip, -0.5, 1.01, 0.5, 1.95))
+            via_array(cell, "M1", *at(x, y, flip, -0.5, 1.55, 0.5, 1.95))
+            rect(cell, "M2", *at(x, y, flip, -0.5, 1.55, 0.5, GM_FACE))
+            via_array(cell, "M2", *at(x, y, flip, -0.5, GM_FACE - 0.6, 0.5, GM_FACE))
 
             # take the base out, away from the middle column, to its track
             track = bases[row, "bgp" if side == "1" else "bgn"]
             u1, u2 = sorted((outward * 0.7, outward * 1.7))
-            rect(cell, "M1", *box(x, y, flip, u1, -2.1, u2, -1.02))
+            rect(cell, "M1", *at(x, y, flip, u1, -2.1, u2, -1.02))
             u1, u2 = sorted((outward * 0.75, outward * 1.65))
-            via_array(cell, "M1", *box(x, y, flip, u1, -2.1, u2, -1.6))
-            x1, y1, x2, y2 = box(x, y, flip, u1, -1.6, u2, -2.1)
+            via_array(cell, "M1", *at(x, y, flip, u1, -2.1, u2, -1.6))
+            x1, y1, x2, y2 = at(x, y, flip, u1, -1.6, u2, -2.1)
             rect(cell, "M2", x1, min(y1, track.bottom), x2, max(y2, track.top))
             via_array(cell, "M2", x1, track.bottom, x2, track.top)
 
             # strap the emitter to its own resistor, hung outward from the base side
-            transform = place(cell, "gm_emitter", x + sign * width / 2, y - sign * GM_RESISTOR, False, 0 if flip else 2)
-            near, far = rsil_heads("gm_emitter", transform)
-            rect(cell, "M1", *box(x, y, flip, -0.48, -GM_RESISTOR + 0.07, 0.48, -GM_RESISTOR + 0.8))
-            via_array(cell, "M1", *box(x, y, flip, -0.48, -GM_RESISTOR + 0.07, 0.48, -GM_RESISTOR + 0.8))
-            rect(cell, "M2", *box(x, y, flip, -0.45, -0.785, 0.45, -GM_RESISTOR + 0.07))
-            emitters.append(("M2", f"e{side}{letter}", x, y - sign * 1.5))
+            resistor = device(cell, "gm_emitter", x + sign * width / 2, y - sign * GM_RESISTOR, False, 0 if flip else 2)
+            near, far = rsil_heads("gm_emitter", resistor)
+            rect(cell, "M1", *at(x, y, flip, -0.48, -GM_RESISTOR + 0.07, 0.48, -GM_RESISTOR + 0.8))
+            via_array(cell, "M1", *at(x, y, flip, -0.48, -GM_RESISTOR + 0.07, 0.48, -GM_RESISTOR + 0.8))
+            rect(cell, "M2", *at(x, y, flip, -0.45, -0.785, 0.45, -GM_RESISTOR + 0.07))
+            emitters.append(("M2", f"e{side}{letter}", db.DPoint(x, y - sign * 1.5)))
 
             # join the far head to its bus
             bus = min(buses, key=lambda b: abs(b.center().y - far.center().y))
@@ -558,7 +447,7 @@ def gm_pair():
     # bgp holds the left place above and the right place below, bgn the other way round.
     (l1, l2), (m1, m2), (r1, r2) = [(x - 0.3, x + 0.3) for x in BASE_SPINES]
     cross = GM_CHANNEL - GM_FACE - GM_RESISTOR - length / 2
-    low = -top - 6.0
+    low = -GM_BUS - 6.0
     high = bases[0, "bgp"].top
     rect(cell, "M2", l1, cross + 1.5, l2, high)
     rect(cell, "M2", l1, cross + 1.5, m2, cross + 2.1)
@@ -574,7 +463,7 @@ def gm_pair():
         x1, x2 = (l1, l2) if (net == "bgp") == (row < 2) else (r1, r2)
         stack(cell, "M2", "M3", x1, track.bottom, x2, track.top)
     spines = {"bgp": db.DBox(r1, low, r2, low + 1.0), "bgn": db.DBox(l1, low, l2, low + 1.0)}
-    return cell, {"tracks": tracks, "buses": buses, "spines": spines, "emitters": emitters, "top": top}
+    return cell, {"tracks": tracks, "buses": buses, "spines": spines, "emitters": emitters}
 
 
 # LO buffer beside the quad's spines, mirrored about the axis: XQ2 (qbp, lin) above and XQ1 (qbn, lip)
@@ -587,25 +476,26 @@ LO_TRACK = (14.0, 15.0)
 TBIAS_TRACK = (8.4, 9.2)
 
 
-def lo_buffer():
+def lo_buffer(layout):
     cell = layout.create_cell("lo_buffer")
     ports = {}
 
-    for sign, collector, base, transform in ((1, "qbp", "lin", db.DTrans(db.DTrans.R270, db.DVector(PAIR_X, PAIR_Y))),
-                                             (-1, "qbn", "lip", db.DTrans(db.DTrans.M45, db.DVector(PAIR_X, -PAIR_Y)))):
-        cell.insert(db.DCellInstArray(device("pair").cell_index(), transform))
+    pairs = []
+    for sign, base, flip, turns in ((1, "lin", False, 3), (-1, "lip", True, 1)):
+        pair = device(cell, "pair", PAIR_X, sign * PAIR_Y, flip, turns)
+        pairs.append(pair)
 
         # strap the collector along its bar on Metal2 and take its middle over to the outer spine on Metal3
         # 4 mA: eighteen Via1 along the bar, 2 mA each way on 1 um of Metal2, ten Via2 and 2 um across.
-        rect(cell, "M1", *turned(transform, -0.925, 1.02, 6.475, 2.9))
-        stack(cell, "M1", "M2", *turned(transform, -0.925, 1.9, 6.475, 2.9))
-        hub = rect(cell, "M3", *turned(transform, 1.775, 1.9, 3.775, 2.9))
+        rect(cell, "M1", *pair.box(-0.925, 1.02, 6.475, 2.9))
+        stack(cell, "M1", "M2", *pair.box(-0.925, 1.9, 6.475, 2.9))
+        hub = rect(cell, "M3", *pair.box(1.775, 1.9, 3.775, 2.9))
         via_array(cell, "M2", hub.left, hub.bottom, hub.right, hub.top)
         rect(cell, "M3", hub.left, hub.bottom, SPINES[0][1], hub.top)
 
         # take the base along its bar and out to the LO track
-        rect(cell, "M1", *turned(transform, -0.975, -2.3, 6.525, -1.02))
-        strip = db.DBox(*turned(transform, -0.925, -2.3, 6.475, -1.6))
+        rect(cell, "M1", *pair.box(-0.975, -2.3, 6.525, -1.02))
+        strip = db.DBox(*pair.box(-0.925, -2.3, 6.475, -1.6))
         stack(cell, "M1", "M3", strip.left, strip.bottom, strip.right, strip.top)
         y1, y2 = sorted((sign * LO_TRACK[0], sign * LO_TRACK[1]))
         rect(cell, "M3", strip.left, min(strip.bottom, y1), strip.right, max(strip.top, y2))
@@ -613,7 +503,7 @@ def lo_buffer():
 
     # double the emitters on Metal3 through the axis, 4 mA each, and run the tail node out to the tail
     # pair on Metal2 and Metal3 for 8 mA
-    pad = db.DBox(*turned(db.DTrans(db.DTrans.R270, db.DVector(PAIR_X, PAIR_Y)), -0.925, -0.785, 6.475, 0.77))
+    pad = db.DBox(*pairs[0].box(-0.925, -0.785, 6.475, 0.77))
     stack(cell, "M2", "M3", pad.left, -pad.top, pad.right, pad.top)
     stack(cell, "M2", "M3", TAIL_X - 1.0, -1.7, pad.left - 0.3, 1.7)
     rect(cell, "M2", pad.left - 0.3, -1.7, pad.left, 1.7)
@@ -623,7 +513,7 @@ def lo_buffer():
     for sign in (1, -1):
         flip = sign > 0
         y = sign * TAIL_Y
-        place(cell, "tail", TAIL_X, y, flip)
+        device(cell, "tail", TAIL_X, y, flip)
 
         # drop the collector along its bar onto the tail node
         # 4 mA: the bar's whole length of vias.
@@ -657,7 +547,7 @@ def lo_buffer():
     # stand the tail resistor up at the outer end, both emitters into its upper head
     # 8 mA on 2 um of Metal3 and Metal4.
     length = SIZES["tail_emitter"][1]["l"]
-    near, far_head = rsil_heads("tail_emitter", place(cell, "tail_emitter", TAIL_X - 9.5, length / 2 - 0.6, False, 2))
+    near, far_head = rsil_heads("tail_emitter", device(cell, "tail_emitter", TAIL_X - 9.5, length / 2 - 0.6, False, 2))
     stack(cell, "M1", "M3", near.left, near.bottom, near.right, near.top + 0.6)
     rect(cell, "M3", near.left, near.bottom, TAIL_X - 7.0, near.top + 0.6)
     stack(cell, "M3", "M4", TAIL_X - 9.0, -TAIL_Y - 0.785, TAIL_X - 7.0, near.top + 0.6)
@@ -665,16 +555,30 @@ def lo_buffer():
     ports["gnd"] = db.DBox(far_head.left, far_head.top - 1.7, far_head.right, far_head.top)
 
     # place the keep-alive sink below the lower tail and run its drain up to the tail node
-    mos, pins = sink("tail_keep_alive", "tail_keep_alive")
-    origin = db.DVector(PAIR_X - 12.0, -LO_TRACK[1] - 14.0)
-    cell.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(origin)))
-    drain = pins["drain"].moved(origin)
+    pins = insert(cell, sink(layout, "tail_keep_alive", "tail_keep_alive"), PAIR_X - 12.0, -LO_TRACK[1] - 14.0)
+    drain = pins["drain"]
     stack(cell, "M2", "M4", drain.left, drain.bottom, drain.left + 1.0, drain.top)
     rect(cell, "M4", drain.left, drain.bottom, drain.left + 1.0, 1.7)
     stack(cell, "M3", "M4", drain.left, -1.7, drain.left + 1.0, 1.7)
-    ports["kgate"] = pins["gate"].moved(origin)
-    ports["sink"] = pins["source"].moved(origin)
+    ports["kgate"] = pins["gate"]
+    ports["sink"] = pins["source"]
     return cell, ports
+
+
+def place_quad(parent, x=0.0, y=0.0, mirror=False):
+    """Place the quad in a parent cell, its centre at (x, y); its ports in the parent's frame."""
+    return insert(parent, block(parent.layout(), quad), x, y, mirror)
+
+
+def place_lo_buffer(parent, x=0.0, y=0.0, mirror=False):
+    """Place the LO buffer in a parent cell. It is drawn around the quad's centre, so (x, y) is where that
+    centre lies."""
+    return insert(parent, block(parent.layout(), lo_buffer), x, y, mirror)
+
+
+def place_gm_pair(parent, x=0.0, y=0.0, mirror=False):
+    """Place the gm pair in a parent cell, the centre of its middle emitter bus at (x, y)."""
+    return insert(parent, block(parent.layout(), gm_pair), x, y, mirror)
 
 
 # floorplan around the quad's centre: the LO buffer on its left, the gm pair right under it, the shared
@@ -688,46 +592,19 @@ X_SPINE = (40.1, 42.1)
 SINK_X = 30.0
 BIAS_X = 45.0
 RESISTOR_LOW = -127.0
-BIAS_PORTS = ["iref", "mode", "vbgm", "vblo", "tbias", "vcc", "gnd"]
-
-
-def bias_ports(cell):
-    """The bias block's ports: its Metal2 within a pin's size of each label, since gnd and vcc are rings."""
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["M2"]))).merged()
-    ports = {}
-    for index in layout.layer_indexes():
-        if layout.get_info(index).layer != LAYERS["M2"][0]:
-            continue
-        for text in cell.shapes(index).each():
-            if text.is_text() and text.text_string in BIAS_PORTS:
-                point = text.dtext.position()
-                window = db.DBox(point.x - 1.0, point.y - 0.75, point.x + 1.0, point.y + 0.75).to_itype(layout.dbu)
-                found = metal & db.Region(window)
-                if not found.is_empty():
-                    ports[text.text_string] = found.bbox().to_dtype(layout.dbu)
-    missing = set(BIAS_PORTS) - set(ports)
-    if missing:
-        raise SystemExit(f"the bias block has no Metal2 port for {', '.join(sorted(missing))}")
-    return ports
-
-
 def land(cell, x, y, top):
     """A 6 mA landing from a thick trunk down to a Metal3 track."""
     tap(cell, x, y, "M3", top, upright=True)
 
 
-def core(bias):
+def core(layout):
     top = layout.create_cell("upmixer_core")
-    quad_cell, quad_ports = quad()
-    buffer_cell, buffer_ports = lo_buffer()
-    gm_cell, gm_ports = gm_pair()
+    quad_ports = place_quad(top)
+    buffer_ports = place_lo_buffer(top)
     quad_bottom = -(QUAD_ROW + 1.02 + LO_OUTER[1])
-    gm_y = quad_bottom - GAP - gm_ports["top"] - 1.0
-    for block, y in ((quad_cell, 0.0), (buffer_cell, 0.0), (gm_cell, gm_y)):
-        top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(db.DVector(0, y))))
-    shift = db.DVector(0, gm_y)
-    tracks = {(channel + gm_y, net): box.moved(shift) for (channel, net), box in gm_ports["tracks"].items()}
-    buses = [box.moved(shift) for box in gm_ports["buses"]]
+    gm_y = quad_bottom - GAP - GM_BUS - 1.0
+    gm_ports = place_gm_pair(top, 0.0, gm_y)
+    tracks, buses = gm_ports["tracks"], gm_ports["buses"]
     upper, lower = GM_CHANNEL + gm_y, -GM_CHANNEL + gm_y
 
     # drop each emitter trunk to its upper quarter and cross over at 45 degrees to the lower one, gcp on
@@ -753,7 +630,7 @@ def core(bias):
     # its left head joined to the spine round the end of its body
     spines = quad_ports["spines"]
     inner = quad_ports["lo"][0, "qbn"]
-    near, far = rsil_heads("shunt", place(top, "shunt", inner.right - SIZES["shunt"][1]["l"] - 0.35, NORTH - 0.7, False, 3))
+    near, far = rsil_heads("shunt", device(top, "shunt", inner.right - SIZES["shunt"][1]["l"] - 0.35, NORTH - 0.7, False, 3))
     stack(top, "M1", "M3", near.left - 1.0, near.bottom + 0.2, near.right, near.top - 0.2)
     below = near.bottom - 1.6
     rect(top, "M3", near.left - 1.0, below, near.left - 0.05, near.top - 0.2)
@@ -775,7 +652,7 @@ def core(bias):
     width = SIZES["load"][1]["w"]
     heads = []
     for net, spine in (("qbn", spines["qbn"]), ("qbp", spines["qbp_inner"])):
-        near, far = rsil_heads("load", place(top, "load", spine.center().x + width / 2, quad_bottom - 1.9, False, 2))
+        near, far = rsil_heads("load", device(top, "load", spine.center().x + width / 2, quad_bottom - 1.9, False, 2))
         if net == "qbn":
             stack(top, "M1", "M3", spine.left, near.bottom, spine.right, quad_bottom - 0.8)
             rect(top, "M3", spine.left, quad_bottom - 0.8, spine.right, spine.bottom)
@@ -786,21 +663,20 @@ def core(bias):
         heads.append(far)
 
     # name the gm emitters as the schematic does, so that their devices keep their names
-    for metal, text, x, y in gm_ports["emitters"]:
-        label(top, metal, f"xgm/{text}", x, y + gm_y)
+    for metal, text, point in gm_ports["emitters"]:
+        label(top, metal, f"xgm/{text}", point.x, point.y)
 
     # place the keep-alive sinks at the outer ends of the right-hand tracks
-    mos, pins = sink("keep_alive", "keep_alive")
+    keep_alive = sink(layout, "keep_alive", "keep_alive")
     gates, sources = [], []
-    for channel, net in ((upper, "gcn"), (lower, "gcp")):
-        track = tracks[channel, net]
-        origin = db.DVector(SINK_X, channel - pins["drain"].center().y)
-        top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(origin)))
-        drain = pins["drain"].moved(origin)
+    for half, channel, net in ((1, upper, "gcn"), (-1, lower, "gcp")):
+        track = tracks[half, net]
+        pins = insert(top, keep_alive, SINK_X, channel - keep_alive[1]["drain"].center().y)
+        drain = pins["drain"]
         rect(top, "M3", track.right, track.bottom, drain.left + 1.0, track.top)
         via_array(top, "M2", drain.left, drain.bottom, drain.left + 1.0, drain.top)
-        gates.append(pins["bar"].moved(origin))
-        sources.append(pins["source"].moved(origin))
+        gates.append(pins["bar"])
+        sources.append(pins["source"])
 
     # join the shared emitter buses on a TopMetal1 spine at the right end
     # The middle bus brings 12 mA: sixteen TopVia1.
@@ -812,29 +688,27 @@ def core(bias):
 
     # hang the high-linearity leg and the shared resistor from the spine below the gm pair
     linear, common = SIZES["linear"][1]["l"], SIZES["common"][1]["l"]
-    leg, far = rsil_heads("linear", place(top, "linear", X_SPINE[0] - linear - 0.73, buses[2].bottom - 3.5, False, 3))
+    leg, far = rsil_heads("linear", device(top, "linear", X_SPINE[0] - linear - 0.73, buses[2].bottom - 3.5, False, 3))
     rect(top, "M1", far.left, far.bottom, X_SPINE[1], far.top)
     stack(top, "M1", "TM1", X_SPINE[0], far.bottom, X_SPINE[1], far.top)
-    shared, far = rsil_heads("common", place(top, "common", X_SPINE[0] - common - 0.73, RESISTOR_LOW + 20.0, False, 3))
+    shared, far = rsil_heads("common", device(top, "common", X_SPINE[0] - common - 0.73, RESISTOR_LOW + 20.0, False, 3))
     rect(top, "M1", far.left, far.bottom, X_SPINE[1], far.top)
     stack(top, "M1", "TM1", X_SPINE[0], far.bottom, X_SPINE[1], far.top)
 
     # place the mode switch left of the leg, its drains on the leg's far head, 4 um buses for 7.7 mA
-    mos, pins = wired_mos("switch", 4.0)
-    origin = db.DVector(leg.left - 3.0 - pins["drain"].right, leg.top - 0.5 - pins["drain"].top)
-    top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(origin)))
-    drain, switch_gate, switch_source = (pins[key].moved(origin) for key in ("drain", "gate", "source"))
+    switch = wired_mos(layout, "switch", 4.0)
+    drain = switch[1]["drain"]
+    pins = insert(top, switch, leg.left - 3.0 - drain.right, leg.top - 0.5 - drain.top)
+    drain, switch_gate, switch_source = (pins[key] for key in ("drain", "gate", "source"))
     stack(top, "M1", "M3", leg.left - 2.0, drain.bottom, leg.right, drain.top)
     rect(top, "M3", drain.right, drain.bottom, leg.left - 2.0, drain.top)
 
     # place the bias block on the right, mirrored so that its ports face the bottom edge
-    turn = db.DTrans(db.DTrans.M0, db.DVector(BIAS_X, NORTH - 0.5))
-    top.insert(db.DCellInstArray(bias.cell_index(), turn))
-    ports = {net: turn * box for net, box in bias_ports(bias).items()}
+    ports = place_bias(top, BIAS_X, NORTH - 0.5, mirror=True)
 
     # set the outline: the left edge at the LO tracks, the bottom under the rails
     west = buffer_ports["lin"].left
-    east = (turn * bias.dbbox()).right + 4.0
+    east = ports["outline"].right + 4.0
     south = RESISTOR_LOW - 12.0
     rails = db.DBox(west, south, east, south + 4.0)
 
@@ -915,7 +789,6 @@ def core(bias):
 
     # bring the IF bases down to the bottom edge
     for n, (net, spine) in enumerate(gm_ports["spines"].items()):
-        spine = spine.moved(shift)
         rect(top, "M2", spine.left, south, spine.right, spine.top)
         label(top, "M2", net, spine.center().x, south + 0.5 + 1.5 * n)
 
@@ -927,17 +800,11 @@ def core(bias):
 
 
 def main():
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    from bias import draw_bias
-
-    print("drawing the bias block")
-    bias = draw_bias(layout)
-    print("drawing the quad, gm pair and LO buffer")
-    top = core(bias)
+    layout = new_layout()
+    print("drawing the quad, LO buffer, gm pair and bias block")
+    top = core(layout)
     box = top.dbbox()
-    os.makedirs(os.path.join("build", "layout"), exist_ok=True)
-    path = os.path.join("build", "layout", "upmixer_core.gds")
-    layout.write(path)
+    path = write(layout, "upmixer_core")
     print(f"wrote {path}, {box.width():.1f} x {box.height():.1f} um")
 
 

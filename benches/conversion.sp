@@ -24,6 +24,9 @@ foreach mode 0 1
   wrdata $name v(rfout) v(ifa) v(ifb) v(vcc) v(xdut.qbp) v(xdut.qbn) i(vcc) @q.xdut.xcore.xbuffer_xq1.qnpn13g2[ic] @q.xdut.xcore.xbuffer_xq2.qnpn13g2[ic]
   destroy all
 end
+
+* ngspice's run time for the CPU-minutes record
+rusage totalcputime
 .endc
 
 .end

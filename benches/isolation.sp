@@ -22,6 +22,9 @@ foreach mode 0 1
   wrdata $name v(rfout) v(lopa) v(lona)
   destroy all
 end
+
+* ngspice's run time for the CPU-minutes record
+rusage totalcputime
 .endc
 
 .end

@@ -106,6 +106,9 @@ foreach case 0 1 2
   let gm = gm + 1e3*@q.xdut.xcore.xgm_xq2t.qnpn13g2[ic]
   meas tran gm_case{$case}_ma avg gm from=80n to=100n
 end
+
+* ngspice's run time for the CPU-minutes record
+rusage totalcputime
 .endc
 
 .end

@@ -1,8 +1,9 @@
-"""Benches run as one ngspice deck a mode, side by side"""
+"""Benches run as several ngspice decks side by side"""
 
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +16,19 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 COMPRESSION_LEVELS = {
     0: (-30, -20, -14, -11, -10, -9, -8, -7, -6, -5, -4),
     1: (-30, -20, -12, -9, -8, -7, -6, -5, -4, -3, -2, -1),
+}
+
+# IF response: available power a tone, and each run's tones as (frequency, phase in degrees)
+IF_TONE_DBM = -40
+IF_BAND_TONES = ((0.1e9, 0), (0.2e9, 37), (0.3e9, 148), (0.45e9, 333), (0.6e9, 232), (0.75e9, 205), (0.9e9, 252),
+                 (1.0e9, 13), (1.1e9, 208), (1.15e9, 117), (1.2e9, 100), (1.25e9, 157), (2.5e9, 288))
+
+# The 3.75 GHz tone runs alone, because the third harmonic of 1.25 GHz lands on it. The band
+# keeps one run, because its 1.15 GHz tone and the 90 GHz LO share whole periods only on a 20 ns
+# window, so a split of the tones would add runs and leave the longest one as it is.
+IF_RUNS = {
+    "band": (IF_BAND_TONES, post.GRID_WINDOW[1]),
+    "3g75": (((post.REJECT[1], 0),), post.WINDOW[1]),
 }
 
 
@@ -62,6 +76,32 @@ VIF ifa ifb SIN(0 {{aif}} 1.25G)
 """
 
 
+def if_response_deck(run, mode):
+    tones, stop = IF_RUNS[run]
+    nets = ["ifa", *(f"ifs{number}" for number in range(1, len(tones))), "ifb"]
+    sources = "\n".join(f"VIF{number} {nets[number - 1]} {nets[number]} SIN(0 {{atone}} {freq / 1e9:g}G 0 0 {phase})"
+                        for number, (freq, phase) in enumerate(tones, start=1))
+
+    # write the waveforms to the bench folder, where post.if_response and the plots read them
+    output = f"../if_{run}_mode{mode}.txt"
+    return [output], opening(f"if_response, {run} run", mode, f"ptone={IF_TONE_DBM}") + f"""
+* IF tones in series, fixed phases to keep the crest low
+.param atone={{sqrt(800*1e-3*pow(10, ptone/10))}}
+{sources}
+
+.save v(rfout) v(ifa) v(ifb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.25p {stop * 1e9:g}n 0 0.25p
+wrdata {output} v(rfout) v(ifa) v(ifb)
+.endc
+
+.end
+"""
+
+
 def powerup_deck(mode):
     vectors = " ".join(["v(vcc)", "i(vcc)", *post.probe_nodes(), *post.probe_currents()])
     outputs = [f"powerup_case{case}.txt" for case in range(len(post.POWERUP_CASES))]
@@ -103,46 +143,70 @@ end
 """
 
 
-DECKS = {"compression": compression_deck, "powerup": powerup_deck}
-POSTS = {"compression": post.compression, "powerup": post.powerup}
+def mode_runs(bench, deck):
+    """One run a mode, as (folder, label, outputs, deck)."""
+    return [(f"mode{mode}", f"{bench} mode {mode}", *deck(mode)) for mode in post.MODES]
+
+
+def if_response_runs():
+    """One run a mode and IF run, the long ones first."""
+    return [(f"if_{run}_mode{mode}", f"if_response {run} mode {mode}", *if_response_deck(run, mode))
+            for run in IF_RUNS for mode in post.MODES]
+
+
+RUNS = {
+    "compression": lambda: mode_runs("compression", compression_deck),
+    "if_response": if_response_runs,
+    "powerup": lambda: mode_runs("powerup", powerup_deck),
+}
+POSTS = {"compression": post.compression, "if_response": post.if_response, "powerup": post.powerup}
 
 
 def run_ngspice(run, label, text, outputs):
     """Run one deck in its own folder; a failed run or a missing output raises."""
     run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(text)
+
+    # close the control section with ngspice's own time total, which upmixer.cputime reads
+    end = text.lower().rfind(".endc")
+    if end < 0:
+        raise RuntimeError(f"{label}: the deck has no control section")
+    (run / "run.sp").write_text(f"{text[:end]}rusage totalcputime\n{text[end:]}")
+
+    # run it, and take its CPU time from the kernel as well
     print(f"{label}: running in {run}", flush=True)
+    start = time.monotonic()
     with open(run / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+
+    # check the log and the outputs
     errors = [line for line in (run / "run.log").read_text().splitlines() if line.lstrip().lower().startswith("error") or "interrupted" in line]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{label}: ngspice exit code {result.returncode}, {len(errors)} errors, see {run / 'run.log'}")
+    if process.returncode != 0 or errors:
+        raise RuntimeError(f"{label}: ngspice exit code {process.returncode}, {len(errors)} errors, see {run / 'run.log'}")
     missing = [name for name in outputs if not (run / name).is_file()]
     if missing:
         raise RuntimeError(f"{label}: no {', '.join(missing)}, see {run / 'run.log'}")
-    print(f"{label}: done", flush=True)
-
-
-def simulate(folder, bench, mode):
-    outputs, text = DECKS[bench](mode)
-    run_ngspice(folder / f"mode{mode}", f"{bench} mode {mode}", text, outputs)
+    print(f"{label}: done, {wall:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in DECKS:
-        sys.exit(f"usage: python3 -m upmixer.benches {{{'|'.join(DECKS)}}}")
+    if len(argv) != 2 or argv[1] not in RUNS:
+        sys.exit(f"usage: python3 -m upmixer.benches {{{'|'.join(RUNS)}}}")
     bench, folder = argv[1], Path(os.environ["SIGNOFF_DIR"])
 
-    # run both modes side by side, one thread each
-    with ThreadPoolExecutor(max_workers=len(post.MODES)) as pool:
-        runs = [pool.submit(simulate, folder, bench, mode) for mode in post.MODES]
-    failures = [run.exception() for run in runs if run.exception()]
+    # run side by side, one thread each, no more processes than the cores this bench may use
+    runs = RUNS[bench]()
+    with ThreadPoolExecutor(max_workers=min(len(runs), len(os.sched_getaffinity(0)))) as pool:
+        jobs = [pool.submit(run_ngspice, folder / name, label, text, outputs) for name, label, outputs, text in runs]
+    failures = [job.exception() for job in jobs if job.exception()]
     for failure in failures:
         print(failure)
     if failures:
         sys.exit(1)
 
-    # figures from both modes
+    # figures from every run
     POSTS[bench](folder)
 
 

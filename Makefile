@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/upmixer.toml
 CORNER ?= tt
 
-.PHONY: deps conversion test pytest rebuilt signoff tables bench layout layout-plot model model-records crossings clean
+.PHONY: deps conversion test pytest rebuilt signoff tables bench layout layout-plot model model-records crossings cputime quad-drive clean
 
 # install the Python packages the project imports
 deps:
@@ -55,6 +55,14 @@ model-records: deps layout model
 # block benches at the crossings of the corner ranges, outside CI
 crossings: deps layout model
 	$(PYTHON) -m upmixer.crossings
+
+# quad conversion gain against LO drive at every corner, outside CI
+quad-drive: deps layout model
+	signoff sim benches/blocks.toml quad_drive --corner tt,slow,fast
+
+# ngspice minutes per bench of the last whole sign-off run
+cputime:
+	$(PYTHON) -m upmixer.cputime build/signoff/upmixer
 
 # npn13G2 device tables and their plot
 tables: deps

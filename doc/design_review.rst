@@ -5,7 +5,9 @@ The plan of the mixer was reviewed against the requirements before any
 circuit work. Each finding below was shown with a concrete failing case, and
 the plan was fixed before the first circuit was drawn. A second reading of
 the plan added the case R11, and a review of the first circuit added R12 to
-R16. No limit of the specification was eased.
+R16. A review of the drawn core and the model added R17 to R20, and the plan
+of the I/Q up-converter was reviewed in the same way (IQ1 to IQ5). No limit
+of the specification was eased.
 
 The last column names the bench or run that covers each finding. Benches are
 run by ``signoff run signoff/upmixer.toml`` in CI at the typical, slow and
@@ -167,3 +169,82 @@ fast corners unless a row names fewer.
        ``conversion`` bench (figure quad_base_drop), and the comment gives
        the switch's 9 ohm.
      - ``conversion`` at every corner and at the crossings
+   * - R17
+     - medium
+     - CI took 161 CPU-minutes and 26 minutes on 8 cores, and
+       ``if_response`` ran about 20 minutes a corner in one ngspice process.
+       A machine with fewer cores would take far longer, and the I/Q benches
+       add as much again.
+     - ``if_response`` is a command bench that runs each mode's band
+       multitone and 3.75 GHz tone as processes of their own, side by side.
+       CPU-minutes per bench are recorded in the design notes.
+     - The CPU-minutes table in the design notes (``make cputime`` after a
+       whole run) and the CI wall time
+   * - R18
+     - low
+     - The core drawing script and the bias block script each drew their
+       own rectangles, vias and stacks, so the I/Q core would have been a
+       third style.
+     - Both scripts draw with one module of primitives, and the quad, gm
+       pair, LO buffer and bias block placements take a parent cell and an
+       origin, so the I/Q core can reuse them.
+     - An XOR of the core drawn before and after (no differing shape), an
+       identical extracted netlist, and ``signoff run signoff/core.toml``
+   * - R19
+     - low
+     - The layout picture's port labels overlapped (``outp`` and ``outn``,
+       ``bgn`` and ``bgp``).
+     - Each label is placed outside the nearest edge of the outline with a
+       leader line, and labels that would collide are spread along the edge.
+     - The layout picture in the datasheet
+   * - R20
+     - low
+     - The differential nets of the drawn core match within 0.6 fF, but the
+       LO inputs do not (lip 8.1 fF, lin 6.0 fF). The I/Q split works on the
+       buffer's differential output, so the imbalance would reach the split.
+     - The I/Q core's drawing mirrors every LO net.
+     - Extracted capacitances of the I/Q core's LO nets, once it is drawn
+       (not drawn yet, listed in the open items)
+   * - IQ1
+     - high
+     - An RC-CR split in rsil moves omega R C by -2.0 to +1.4 dB over
+       temperature, and the quads do not limit hard at 90 GHz, so the image
+       would be 22 to 25 dB against the 30 dB row.
+     - The split is built from rppd and cap_cmim, and the buffer swing is
+       raised for the split's loss. A block bench of quad gain against LO
+       drive decides whether the split must become a two-stage polyphase.
+     - ``iq_conversion`` at every corner, and ``make quad-drive``
+       (results in the design notes)
+   * - IQ2
+     - high
+     - A DAC that adds current to one side of one quad raises that quad's
+       base capacitance by about 2 fF/mA and bends the split's 90 degrees,
+       so the image would fall to about 24 dB in the trimmed state.
+     - Current-steering DACs with a constant sum, so only the difference
+       moves.
+     - ``iq_conversion`` at the middle code and with both DACs at full scale
+       of either sign (row iq_image_full_scale)
+   * - IQ3
+     - high
+     - Cascodes gated from VDDD (1.08 V at slow and cold) would leave the
+       DAC's sources in triode, so full scale would follow VDDD.
+     - Cascode gates on an IREF-derived bias on the VCC side, with 1.2 V
+       only on LV devices.
+     - ``trim_dac`` at every corner (VDDD 1.08 and 1.32 V)
+   * - IQ4
+     - medium
+     - The trim search as first written (400 transients) would have taken
+       200 to 400 CPU-minutes on the extracted core.
+     - Five runs a mode of 0.5 ns, drift at the kept codes: 14 runs a
+       sample, with CPU-minutes per bench recorded.
+     - The CPU-minutes table in the design notes and the CI wall time
+   * - IQ5
+     - medium
+     - A binary DAC with 3 to 4 % unit mismatch has a DNL sigma of about
+       0.4 LSB at the major step, and merged parallel devices make the
+       largest bit one mismatch draw.
+     - Thermometer-coded top segments, units sized for about 1 % mismatch
+       and kept as separate instances, and a DNL row on 20 mismatch
+       samples.
+     - ``trim_dac`` at every corner and on 20 samples (rows iq_dac_dnl and
+       iq_dac_dnl_mismatch)

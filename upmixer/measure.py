@@ -231,3 +231,61 @@ def largest_vce(columns, pairs):
         if value > best_value:
             best_value, best_name = value, name
     return best_value, best_name
+
+
+# Sidebands
+
+def sidebands_dbm(time, values, lo_freq, if_freq, start, stop, load_ohms=50.0):
+    """Upper and lower sideband power at the load."""
+    if not (0 < if_freq < lo_freq):
+        raise MeasureError(f"IF {if_freq:.6g} Hz must lie between zero and the LO {lo_freq:.6g} Hz")
+    upper = tone_power_dbm(time, values, lo_freq + if_freq, start, stop, load_ohms)
+    lower = tone_power_dbm(time, values, lo_freq - if_freq, start, stop, load_ohms)
+    return upper, lower
+
+
+def image_rejection_db(upper_dbm, lower_dbm):
+    """Wanted upper sideband over the lower sideband; negative when the lower one is selected."""
+    values = (upper_dbm, lower_dbm)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"sideband powers must be finite numbers, got {values}")
+    return float(upper_dbm - lower_dbm)
+
+
+# LO phasor and trim search
+
+def lo_phasor(time, values, source, freq, start, stop):
+    """Output tone as a complex peak amplitude, with the source's own phase as zero."""
+    reference = tone(time, source, freq, start, stop)
+    if abs(reference) == 0.0:
+        raise MeasureError(f"the source has no tone at {freq:.6g} Hz")
+    return tone(time, values, freq, start, stop) * abs(reference) / reference
+
+
+def trim_matrix(middle, step_i, step_q, codes_i, codes_q):
+    """The phasor moved per code on each axis, as the columns of a real 2 x 2 matrix."""
+    if codes_i == 0 or codes_q == 0:
+        raise MeasureError("each axis needs a step of at least one code")
+    columns = [(step_i - middle) / codes_i, (step_q - middle) / codes_q]
+    matrix = np.array([[column.real for column in columns], [column.imag for column in columns]])
+    if not np.all(np.isfinite(matrix)):
+        raise MeasureError("trim phasors must be finite")
+
+    # refuse axes that are parallel or dead
+    scale = np.linalg.norm(matrix[:, 0]) * np.linalg.norm(matrix[:, 1])
+    if scale == 0.0 or abs(np.linalg.det(matrix)) < 0.05 * scale:
+        raise MeasureError("the two trim axes are parallel or do not move the phasor")
+    return matrix
+
+
+def trim_offset(matrix, phasor):
+    """Code offsets on the I and Q axes that cancel the phasor, by the linear model."""
+    if not np.isfinite(complex(phasor)):
+        raise MeasureError("phasor must be finite")
+    offset = np.linalg.solve(matrix, -np.array([phasor.real, phasor.imag]))
+    return float(offset[0]), float(offset[1])
+
+
+def trim_codes(codes, offset, lowest=0, highest=255):
+    """Codes moved by an offset, rounded and held to the DAC's range."""
+    return tuple(int(min(highest, max(lowest, round(code + step)))) for code, step in zip(codes, offset, strict=True))

@@ -1,0 +1,413 @@
+"""I/Q benches, one ngspice process a run, side by side"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post
+from .benches import run_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture_iq.spice"
+
+MIDDLE = (128, 128)
+FULL_SCALE = {"plus": (255, 255), "minus": (0, 0)}
+WINDOW = post.SHORT_WINDOW
+LO_WINDOW = (0.2e-9, 0.5e-9)
+
+# quad bases of each channel, top-cell nets
+DRIVE = {"i": ("v(xdut.ilp)", "v(xdut.iln)"), "q": ("v(xdut.qlp)", "v(xdut.qln)")}
+
+# IF drive steps in dBm at each port, past input P1dB + 3 dB in each mode
+COMPRESSION_LEVELS = {
+    0: (-30, -16, -13, -11, -10, -9, -8, -7, -6, -5),
+    1: (-30, -14, -10, -8, -7, -6, -5, -4, -3, -2, -1),
+}
+
+# the highest steps up to input P1dB + 3 dB, run again with the trim at full scale
+FULL_SCALE_STEPS = 2
+
+
+def opening(title, mode, params=""):
+    return f"""* {title}, mode {mode}
+
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {os.environ["SIGNOFF_NETLIST"]}
+.include {FIXTURE}
+.param mode_high={mode} pif=-30 {params}
+"""
+
+
+IF_SOURCES = """
+* IF tones in quadrature with Q leading I, EMF for pif available at each port
+.param aif={sqrt(800*1e-3*pow(10, pif/10))}
+VIFI ifia ifib SIN(0 {aif} 1.25G 0 0 0)
+VIFQ ifqa ifqb SIN(0 {aif} 1.25G 0 0 90)
+"""
+
+
+def code_tag(codes):
+    return f"{codes[0]}_{codes[1]}"
+
+
+def code_runs(codes, stop, stem, vectors, levels=(None,)):
+    """Control section that runs each code pair, and each drive level, and writes one file a run."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for pair in codes:
+        for level in levels:
+            name = f"{stem}_{code_tag(pair)}" + ("" if level is None else f"_{level}")
+            lines += [f"alterparam ti={pair[0]}", f"alterparam tq={pair[1]}"]
+            if level is not None:
+                lines.append(f"alterparam pif={level}")
+            lines += ["reset", f"tran 0.25p {stop} 0 0.25p", f"wrdata {name}.txt {vectors}", "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def run_all(folder, runs):
+    """Run (name, deck text, outputs) side by side, one thread each; any failure stops the bench."""
+    if not runs:
+        return
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(run_ngspice, folder / name, name, text, outputs) for name, text, outputs in runs]
+    failures = [future.exception() for future in futures if future.exception()]
+    for failure in failures:
+        print(failure)
+    if failures:
+        sys.exit(1)
+
+
+def is_sample():
+    """A mismatch sample, whose header loads the kit's mismatch libraries."""
+    return "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
+
+
+# Conversion
+
+CONVERSION_VECTORS = " ".join(["v(rfout)", "v(ifia)", "v(ifib)", "v(vcc)", "i(vcc)", "v(vddd)", "i(vddd)", *DRIVE["i"], *DRIVE["q"]])
+
+
+def conversion_runs(full_scale):
+    runs = []
+    for mode in post.MODES:
+        codes = [MIDDLE, *FULL_SCALE.values()] if full_scale else [MIDDLE]
+        text = opening("I/Q conversion", mode) + IF_SOURCES + f"""
+* a control-section save is lost at reset
+.save {CONVERSION_VECTORS}
+
+{code_runs(codes, "2.4n", f"conversion_mode{mode}", CONVERSION_VECTORS)}
+.end
+"""
+        runs.append((f"conversion_mode{mode}", text, [f"conversion_mode{mode}_{code_tag(pair)}.txt" for pair in codes]))
+    return runs
+
+
+def conversion_figures(columns):
+    time = columns["time"]
+    available = post.source_dbm(columns, "v(ifia)", "v(ifib)", post.IF_FREQ, WINDOW)
+    upper, lower = measure.sidebands_dbm(time, columns["v(rfout)"], post.LO_FREQ, post.IF_FREQ, *WINDOW, post.LOAD_OHMS)
+    drive = {channel: measure.tone(time, columns[plus] - columns[minus], post.LO_FREQ, *WINDOW) for channel, (plus, minus) in DRIVE.items()}
+    supply = -columns["i(vcc)"] * columns["v(vcc)"] - columns["i(vddd)"] * columns["v(vddd)"]
+    return {
+        "usb_db": measure.conversion_gain_db(upper, available),
+        "lsb_db": measure.conversion_gain_db(lower, available),
+        "image_db": measure.image_rejection_db(upper, lower),
+        "drive_i_v": abs(drive["i"]),
+        "drive_q_v": abs(drive["q"]),
+        "split_ratio_db": 20 * np.log10(abs(drive["i"] / drive["q"])),
+        "split_phase_deg": float(np.angle(drive["i"] / drive["q"], deg=True)),
+        "power_mw": 1e3 * post.window_mean(time, supply, *WINDOW),
+    }
+
+
+def conversion(folder):
+    full_scale = os.environ.get("SIGNOFF_CORNER") == "tt" and not is_sample()
+    run_all(folder, conversion_runs(full_scale))
+
+    figures = {}
+    for number, mode in post.MODES.items():
+        middle = conversion_figures(read(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(MIDDLE)}.txt"))
+        print(f"{mode}: upper {middle['usb_db']:.2f} dB, lower {middle['lsb_db']:.2f} dB, image {middle['image_db']:.2f} dB, "
+              f"quad drive I {middle['drive_i_v']:.3f} V, Q {middle['drive_q_v']:.3f} V")
+        figures |= {with_mode(name, mode): value for name, value in middle.items()}
+        if full_scale:
+            for sign, codes in FULL_SCALE.items():
+                steered = conversion_figures(read(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(codes)}.txt"))
+                print(f"{mode}: trim at full scale {sign}, upper {steered['usb_db']:.2f} dB, image {steered['image_db']:.2f} dB")
+                figures[f"image_fs_{sign}_{mode}_db"] = steered["image_db"]
+
+    # worse mode
+    figures["cg_lp_db"] = figures["usb_lp_db"]
+    figures["cg_min_db"] = min(figures["usb_lp_db"], figures["usb_hl_db"])
+    figures["image_db"] = min(figures["image_lp_db"], figures["image_hl_db"])
+    if full_scale:
+        figures["image_fs_db"] = min(value for name, value in figures.items() if name.startswith("image_fs_"))
+    for name, value in figures.items():
+        post.report(name, value)
+
+
+def with_mode(name, mode):
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{mode}_{unit}"
+
+
+def read(path):
+    print(f"reading {path.name}")
+    columns = measure.read_waveforms(path)
+    columns["0"] = np.zeros_like(columns["time"])
+    return columns
+
+
+# Compression
+
+def core(net):
+    return f"v(xdut.xcore.{net})"
+
+
+def transistors():
+    """Every npn13G2 of the I/Q core as its collector and emitter columns."""
+    pairs = {}
+    for channel in "iq":
+        collectors = {1: f"g{channel}p", 2: f"g{channel}n"}
+
+        # The corners draw no mismatch, so the first of each side's twenty gm devices stands for all.
+        for side, collector in collectors.items():
+            pairs[f"gm{channel}.q{side}a"] = (core(collector), core(f"xgm{channel}.e{side}a"))
+        for switch, output, side in ((1, "outp", 1), (2, "outn", 1), (3, "outn", 2), (4, "outp", 2)):
+            pairs[f"quad{channel}.q{switch}"] = (f"v(xdut.{output})", core(collectors[side]))
+    for device, collector in (("q1", "bon"), ("q2", "bop")):
+        pairs[f"buffer.{device}"] = (f"v(xdut.{collector})", core("xbuffer.t"))
+    pairs["buffer.qt"] = (core("xbuffer.t"), core("xbuffer.et"))
+    pairs |= {
+        "bias.qa": (core("xbias.qa"), "0"),
+        "bias.qb": (core("xbias.cb"), core("xbias.eb")),
+        "bias.qr": (core("tbias"), core("xbias.er")),
+        "bias.qrep": ("v(xdut.vbgm)", core("xbias.erep")),
+        "replica.qrep": ("v(xdut.vbgm)", core("xreplica.erep")),
+    }
+    return pairs
+
+
+def probe_nodes():
+    return sorted({column for pair in transistors().values() for column in pair if column != "0"})
+
+
+def compression_deck(mode, codes, levels):
+    vectors = " ".join(["v(rfout)", "v(ifia)", "v(ifib)", *probe_nodes()])
+    return opening("I/Q compression", mode) + IF_SOURCES + f"""
+* a control-section save is lost at reset
+.save {vectors}
+
+{code_runs(codes, "2.4n", f"compression_mode{mode}", vectors, levels)}
+.end
+"""
+
+
+def compression_outputs(mode, codes, levels):
+    return [f"compression_mode{mode}_{code_tag(pair)}_{level}.txt" for pair in codes for level in levels]
+
+
+def compression_step(path):
+    columns = read(path)
+    drive = post.source_dbm(columns, "v(ifia)", "v(ifib)", post.IF_FREQ, WINDOW)
+    output = post.output_dbm(columns, post.RF_FREQ, WINDOW)
+    vce, device = measure.largest_vce(columns, transistors())
+    return drive, output, vce, device
+
+
+def compression(folder):
+
+    # drive steps at the middle code, each mode side by side
+    run_all(folder, [(f"compression_mode{mode}", compression_deck(mode, [MIDDLE], levels), compression_outputs(mode, [MIDDLE], levels))
+                     for mode, levels in COMPRESSION_LEVELS.items()])
+
+    figures, reaches = {}, {}
+    for number, mode in post.MODES.items():
+
+        # compression point of the upper sideband
+        levels = COMPRESSION_LEVELS[number]
+        steps = [compression_step(folder / f"compression_mode{number}" / name) for name in compression_outputs(number, [MIDDLE], levels)]
+        steps.sort()
+        drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
+        for drive, output, vce, device in steps:
+            print(f"{mode}: in {drive:7.2f} dBm  out {output:7.2f} dBm  gain {output - drive:6.2f} dB  V_CE {vce:.3f} V ({device})")
+        ip1db, op1db = measure.compression_point(drives, outputs, small_signal_points=1)
+        if drives[-1] < ip1db + 3:
+            raise measure.MeasureError(f"{mode}: the sweep stops at {drives[-1]:.2f} dBm, short of iP1dB + 3 dB ({ip1db + 3:.2f} dBm)")
+        reach = int(np.searchsorted(drives, ip1db + 3 - 1e-9)) + 1
+        reaches[number] = levels[reach - FULL_SCALE_STEPS:reach]
+        middle = max((step[2], step[3]) for step in steps[:reach])
+        print(f"{mode}: iP1dB {ip1db:.2f} dBm, largest V_CE {middle[0]:.3f} V ({middle[1]}) up to {drives[reach - 1]:.2f} dBm")
+        figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_middle_{mode}_v": middle[0]}
+
+    # the top steps again with the trim at full scale of either sign
+    runs = []
+    for number, levels in reaches.items():
+        for sign, codes in FULL_SCALE.items():
+            runs.append((f"compression_mode{number}_{sign}", compression_deck(number, [codes], levels), compression_outputs(number, [codes], levels)))
+    run_all(folder, runs)
+    for number, mode in post.MODES.items():
+        steered = [compression_step(folder / f"compression_mode{number}_{sign}" / name)
+                   for sign, codes in FULL_SCALE.items() for name in compression_outputs(number, [codes], reaches[number])]
+        for drive, output, vce, device in sorted(steered):
+            print(f"{mode}: trim at full scale, in {drive:7.2f} dBm  out {output:7.2f} dBm  V_CE {vce:.3f} V ({device})")
+        figures[f"vce_full_scale_{mode}_v"] = max(step[2] for step in steered)
+
+    # both modes and every code
+    figures["op1db_step_db"] = figures["op1db_hl_dbm"] - figures["op1db_lp_dbm"]
+    figures["vce_max_v"] = max(value for name, value in figures.items() if name.startswith("vce_"))
+    for name, value in figures.items():
+        post.report(name, value)
+
+
+# Trim search
+
+TRIM_STEP = 127
+DRIFT_TEMPS = (-40, 85)
+TRIM_VECTORS = "v(rfout) v(lopa) v(lona) v(xdut.vbgm)"
+
+
+def trim_deck(mode, runs):
+    """One process that runs (name, codes, temperature) in turn, with the IF silent."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, codes, temp in runs:
+        lines += [f"alterparam ti={codes[0]}", f"alterparam tq={codes[1]}", "reset"]
+
+        # a reset restores the deck's temperature
+        if temp is not None:
+            lines.append(f"option temp={temp}")
+        lines += [f"tran 0.25p {LO_WINDOW[1]:.4g} 0 0.25p", f"wrdata {name}.txt {TRIM_VECTORS}", "destroy all"]
+    lines.append(".endc")
+    return opening("I/Q LO feedthrough", mode) + f"""
+* silent IF sources
+VIFI ifia ifib 0
+VIFQ ifqa ifqb 0
+
+* a control-section save is lost at reset
+.save {TRIM_VECTORS}
+
+""" + "\n".join(lines) + "\n.end\n"
+
+
+def trim_stage(folder, stage, plans):
+    """Run each mode's list of (name, codes, temperature) as one process, and read every run."""
+    runs = [(f"{stage}_mode{mode}", trim_deck(mode, plan), [f"{name}.txt" for name, _, _ in plan]) for mode, plan in plans.items() if plan]
+    run_all(folder, runs)
+    return {name: read(folder / f"{stage}_mode{mode}" / f"{name}.txt") for mode, plan in plans.items() for name, _, _ in plan}
+
+
+def leak(columns):
+    """LO phasor at RFOUT against the source, the LO port's available power, and the mismatch signature."""
+    time = columns["time"]
+    source = columns["v(lopa)"] - columns["v(lona)"]
+    phasor = measure.lo_phasor(time, columns["v(rfout)"], source, post.LO_FREQ, *LO_WINDOW)
+    port = post.source_dbm(columns, "v(lopa)", "v(lona)", post.LO_FREQ, LO_WINDOW)
+    return phasor, port, columns["v(xdut.vbgm)"][0]
+
+
+def isolation_db(phasor, port_dbm):
+    return port_dbm - measure.watts_to_dbm(abs(phasor) ** 2 / (2 * post.LOAD_OHMS))
+
+
+def trim(folder):
+    modes = list(post.MODES)
+    signatures = {}
+
+    def measured(runs, name, mode):
+        phasor, port, signature = leak(runs[name])
+        signatures.setdefault(mode, []).append((name, signature))
+        return phasor, isolation_db(phasor, port)
+
+    # middle code and one step on each axis
+    steps = {"middle": MIDDLE, "step_i": (MIDDLE[0] + TRIM_STEP, MIDDLE[1]), "step_q": (MIDDLE[0], MIDDLE[1] + TRIM_STEP)}
+    runs = trim_stage(folder, "axes", {mode: [(f"{name}_mode{mode}", codes, None) for name, codes in steps.items()] for mode in modes})
+    found, port = {}, {}
+    for mode in modes:
+        phasors = {name: measured(runs, f"{name}_mode{mode}", mode)[0] for name in steps}
+        port[mode] = leak(runs[f"middle_mode{mode}"])[1]
+        matrix = measure.trim_matrix(phasors["middle"], phasors["step_i"], phasors["step_q"], TRIM_STEP, TRIM_STEP)
+        ranges = [isolation_db(phasors[name] - phasors["middle"], port[mode]) for name in ("step_i", "step_q")]
+        found[mode] = {"matrix": matrix, "untrimmed": isolation_db(phasors["middle"], port[mode]), "range": max(ranges),
+                       "codes": measure.trim_codes(MIDDLE, measure.trim_offset(matrix, phasors["middle"]))}
+        print(f"{post.MODES[mode]}: LO port {port[mode]:.2f} dBm, untrimmed {found[mode]['untrimmed']:.2f} dB, "
+              f"full-scale I {ranges[0]:.2f} dB, Q {ranges[1]:.2f} dB below the port, solved code {found[mode]['codes']}")
+
+    # solved code, then one Newton step from it with the same matrix
+    runs = trim_stage(folder, "solved", {mode: [(f"solved_mode{mode}", found[mode]["codes"], None)] for mode in modes})
+    newton = {}
+    for mode in modes:
+        phasor, isolation = measured(runs, f"solved_mode{mode}", mode)
+        found[mode]["tried"] = [(isolation, found[mode]["codes"])]
+        newton[mode] = measure.trim_codes(found[mode]["codes"], measure.trim_offset(found[mode]["matrix"], phasor))
+        print(f"{post.MODES[mode]}: code {found[mode]['codes']} gives {isolation:.2f} dB, Newton step to {newton[mode]}")
+    plans = {mode: [(f"newton_mode{mode}", newton[mode], None)] if newton[mode] != found[mode]["codes"] else [] for mode in modes}
+    runs = trim_stage(folder, "newton", plans)
+    for mode in modes:
+        if plans[mode]:
+            found[mode]["tried"].append((measured(runs, f"newton_mode{mode}", mode)[1], newton[mode]))
+        found[mode]["trimmed"], found[mode]["kept"] = max(found[mode]["tried"])
+        print(f"{post.MODES[mode]}: kept code {found[mode]['kept']}, trimmed {found[mode]['trimmed']:.2f} dB")
+
+    # the same mismatch in every process of a mode
+    for mode, marks in signatures.items():
+        spread = max(mark for _, mark in marks) - min(mark for _, mark in marks)
+        print(f"{post.MODES[mode]}: VBGM {marks[0][1]:.9f} V in {len(marks)} runs, spread {spread:.3g} V")
+        if spread > 1e-6:
+            raise measure.MeasureError(f"{post.MODES[mode]}: runs of one sample disagree on VBGM by {spread:.3g} V, so they drew different mismatch")
+
+    # kept codes at both ends of the temperature range
+    runs = trim_stage(folder, "drift", {mode: [(f"drift_mode{mode}_{temp}", found[mode]["kept"], temp) for temp in DRIFT_TEMPS] for mode in modes})
+    for mode in modes:
+        for temp in DRIFT_TEMPS:
+            phasor, drift_port, _ = leak(runs[f"drift_mode{mode}_{temp}"])
+            isolation = isolation_db(phasor, drift_port)
+            found[mode][f"drift_{temp}"] = isolation
+            print(f"{post.MODES[mode]}: kept code at {temp} C gives {isolation:.2f} dB")
+
+    # figures, worse mode
+    figures = {}
+    for mode in modes:
+        name = post.MODES[mode]
+        figures |= {f"lo_untrimmed_{name}_db": found[mode]["untrimmed"], f"lo_trimmed_{name}_db": found[mode]["trimmed"],
+                    f"lo_drift_{name}_db": min(found[mode][f"drift_{temp}"] for temp in DRIFT_TEMPS),
+                    f"range_{name}_db": found[mode]["range"],
+                    f"code_i_{name}": found[mode]["kept"][0], f"code_q_{name}": found[mode]["kept"][1]}
+    for figure in ("lo_untrimmed", "lo_trimmed", "lo_drift"):
+        figures[f"{figure}_db"] = min(figures[f"{figure}_{name}_db"] for name in post.MODES.values())
+    figures["range_db"] = max(figures[f"range_{name}_db"] for name in post.MODES.values())
+    for name, value in figures.items():
+        post.report(name, value)
+
+
+# Quad gain against LO drive
+
+def quad_drive(folder):
+    """Gain against the quad's LO drive in the single mixer, and its slope in dB per dB of drive."""
+    for number, mode in post.MODES.items():
+        points = []
+        for path in folder.glob(f"quad_drive_mode{number}_*.txt"):
+            columns = read(path)
+            drive = abs(measure.tone(columns["time"], columns["v(xdut.qbp)"] - columns["v(xdut.qbn)"], post.LO_FREQ, *WINDOW))
+            points.append((drive, post.gain_db(columns, post.IF_FREQ, WINDOW)))
+        if len(points) < 3:
+            raise measure.MeasureError(f"{mode}: only {len(points)} LO levels in {folder}")
+        points.sort()
+        for (drive, gain), (next_drive, next_gain) in zip(points, points[1:]):
+            slope = (next_gain - gain) / (20 * np.log10(next_drive / drive))
+            print(f"{mode}: drive {drive:.3f} to {next_drive:.3f} V, gain {gain:6.2f} to {next_gain:6.2f} dB, slope {slope:.3f} dB/dB")
+
+
+BENCHES = {"iq_conversion": conversion, "iq_compression": compression, "trim": trim, "quad_drive": quad_drive}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m upmixer.iq {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[1]](Path(os.environ["SIGNOFF_DIR"]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

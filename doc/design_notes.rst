@@ -431,8 +431,10 @@ low-pass is refitted from the faulty network at every corner, and
 ``model_filter`` gave 3.57 dB against the 5 dB limit at the typical corner
 (``signoff sim signoff/upmixer.toml model_filter --corner tt`` on the
 patched tree). A second entry on the transistors' row if_reject_2g5 is not
-planted, because ``if_response`` takes about 20 min a corner and a fault
-reruns it at all three. The transistor bench was run once on the patched
+planted, because ``if_response`` took about 20 min a corner then and a
+fault reruns it at all three. Split into four processes it still takes
+6.5 to 8.6 min wall and about 16 CPU-minutes a corner (IF response bench
+time, below). The transistor bench was run once on the patched
 tree instead (``signoff sim signoff/upmixer.toml if_response --corner tt``,
 commit 5e4d86b with the patch applied in a copy, 24 min). It gave a
 rejection of 3.63 dB at 2.5 GHz against the 5 dB row, so if_reject_2g5
@@ -509,3 +511,106 @@ limits, so the metal limits are also taken from section 2.15: Metal1
 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um,
 0.4 mA per Via1 to Via4 and 1.4 mA per TopVia1. The drawing script sizes
 the 10 to 20 mA wires to these and gives the reason beside each width.
+
+IF response bench time
+----------------------
+
+``if_response`` ran the band multitone (22.4 ns) and the 3.75 GHz tone
+(4 ns) of both modes one after another in one ngspice process, about
+18 min at the typical corner on the extracted core, and held the critical
+path of CI. It is now a command bench that runs the four transients as
+processes of their own, side by side. The band multitone is not split
+further, because the 1.15 GHz tone and the LO complete whole periods only
+in a multiple of 20 ns, so any subset holding that tone keeps the 22.4 ns
+run. No time step or window changed. ``signoff sim signoff/upmixer.toml
+if_response --corner tt`` before and after the split gave the same twelve
+figures to every printed digit (flatness 1.3668 dB, 2.5 GHz rejection
+6.44164 dB, 3.75 GHz rejection 12.7806 dB), and the waveforms differ by at
+most 1e-10. The longest process, the high-linearity band run, takes about
+6.5 min alone.
+
+I/Q LO drive lost in the buffer loads
+-------------------------------------
+
+The first I/Q buffer was the single buffer doubled, with its rsil loads at
+half value (57 ohm a side) and the DC-neutral shunt in halves for the I
+arm's common mode. With a 100 ohm RC-CR split and the quad tanks at 40 pH,
+a 2.4 ns run of the I/Q top cell at the typical corner (schematic, the
+trim DAC replaced by ideal 0.95 mA sinks in a scratch copy) gave 0.27 V
+peak differential at the buffer and only 0.09 V at each quad, and 3.5 dB
+of low-power gain. Most of the buffer's signal current went into its own
+resistive loads, and the split's 100 ohm arms lost another 10 dB into the
+quads' input conductance.
+
+The buffer outputs now take their DC through a centre-tapped lumped tank
+(``lo_tank_ct``), whose centre tap is fed from VCC by one 28 ohm rsil, so
+the quad base level stays 0.35 V below VCC and the whole signal current
+drives the split. The split's impedance was halved to 50 ohm and 35 fF.
+The same run then gave 0.73 V at the buffer, 0.38 V at each quad and
+12.3 dB of high-linearity gain.
+
+I/Q LO buffer V_CE
+------------------
+
+With 0.73 V of buffer swing the buffer transistors reached 1.54 V V_CE at
+the typical corner in the same run, about 1.75 V by estimate at the fast
+corner, because their emitters sit one V_BE below VBLO, 0.7 V below VCC.
+A 3.7 kohm rsil beside the bias block's VBLO divider raises VBLO to 0.5 V
+below VCC in the I/Q core alone. The buffer's largest V_CE was then
+1.18 V at the fast corner and 1.23 V at the typical one, and the base
+stays at most 0.5 V above the collector at the slow corner's trough.
+
+I/Q split amplitude error at the corners
+----------------------------------------
+
+The one-stage RC-CR split (rppd 50 ohm and cap_cmim 35 fF a side) was
+balanced within 0.16 dB and 0.2 degrees at the typical corner, but the
+rppd and cap_cmim spread moved its amplitude ratio by +1.8 dB at the slow
+corner and -1.4 dB at the fast one. The same 2.4 ns runs gave an image of
+21.2 dB (slow) and 24.0 dB (fast) in high-linearity mode against the
+30 dB row.
+
+The quad bench of conversion gain against LO drive (``make quad-drive``,
+on the single mixer's extracted core at 0.1 to 0.44 V peak differential)
+gives the slope below, in dB of gain per dB of drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low power, 0.23 to 0.37 V
+     - High linearity, 0.21 to 0.34 V
+   * - tt
+     - 0.25 to 0.35
+     - 0.24 to 0.37
+   * - slow
+     - 0.26 to 0.33
+     - 0.41 to 0.73
+   * - fast
+     - 0.27 to 0.31
+     - 0.26 to 0.34
+
+Slope times the split's amplitude error is 0.5 to 0.9 dB at the slow corner
+and 0.4 to 0.5 dB at the fast one, above the 0.25 dB that a one-stage
+split is allowed, and the quads' switching delay also moves with drive. The
+split is now a two-stage RC polyphase in rppd and cap_cmim, with poles at
+77.5 and 104 GHz either side of the LO, so the spread of the slow and fast
+corners falls between its two balance nulls. The quad tanks moved to
+37.5 pH and the buffer tank to 89 pH. On the nominal schematic (same
+runs, both modes) the amplitude error is within 0.12 dB and the phase
+within 0.25 degrees at all three corners, and the image is 38.1 to
+50.6 dB. The second stage costs drive, 0.31 V at the typical corner and
+0.26 V at the slow one, so the quads sit where the slope is about 0.3 to
+0.5, which the balance now tolerates.
+
+Q bases set apart by the tank's loss resistor
+---------------------------------------------
+
+The first centre-tapped tank model put its Q 15 loss in series with each
+half inductor. At DC that resistor carried the buffer's 6 mA a side, held
+the buffer outputs about 10 mV below the centre tap, and so the Q bases,
+which take their level through the split's series resistors, sat 9 to
+12 mV below the I bases, which return to the centre tap. The loss is now a
+parallel resistor of the same Q at 90 GHz, so a DC current sees no loss
+resistance, as in a metal inductor whose DC resistance is far below its
+loss at 90 GHz.

@@ -20,7 +20,7 @@ BENCHES = ("mode_pin", "powerup", "conversion", "if_response")
 WORKERS = 3
 
 # benches that already run both modes side by side, one ngspice each
-SIDE_BY_SIDE = ("powerup",)
+SIDE_BY_SIDE = ("powerup", "if_response")
 
 # signoff sim prints "row NAME, STATUS: ..." for every row it judged
 STATUS = re.compile(r"^row ([\w.+-]+), (met|missed|measured|not measured)\b", re.M)

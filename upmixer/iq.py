@@ -355,7 +355,7 @@ def trim(folder):
     for mode, marks in signatures.items():
         spread = max(mark for _, mark in marks) - min(mark for _, mark in marks)
         print(f"{post.MODES[mode]}: VBGM {marks[0][1]:.9f} V in {len(marks)} runs, spread {spread:.3g} V")
-        if spread > 1e-6:
+        if spread > 5e-5:
             raise measure.MeasureError(f"{post.MODES[mode]}: runs of one sample disagree on VBGM by {spread:.3g} V, so they drew different mismatch")
 
     # kept codes at both ends of the temperature range

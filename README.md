@@ -1,8 +1,12 @@
 # W-band up-conversion mixer
 
-This is a double-balanced active up-conversion mixer in IHP SG13G2 for one transmit channel of an E/W-band phased-array transmitter. It converts a 1.25 GHz IF to the 91.25 GHz upper sideband of a 90 GHz LO and drives 50 ohm through a transformer balun. A static MODE pin selects low-power or high-linearity bias. The circuit is hand-written SPICE on the kit's devices and runs from 2.2 to 2.6 V over -40 to 85 C.
+This repository holds two products in IHP SG13G2 for the transmit channels of an E/W-band phased-array transmitter. Both convert a 1.25 GHz IF to the 91.25 GHz upper sideband of a 90 GHz LO, drive 50 ohm through a transformer balun, take a static MODE pin for low-power or high-linearity bias, and run from 2.2 to 2.6 V over -40 to 85 C. The circuits are hand-written SPICE on the kit's devices.
 
-The IF input network is a doubly terminated second-order Butterworth low-pass whose damping resistor is the 100 ohm differential rppd termination. Its centre tap carries the gm bias, so one network matches the IF port, biases the gm pair and rejects the IF DAC's harmonics without peaking.
+The IF input network of both is a doubly terminated second-order Butterworth low-pass whose damping resistor is the 100 ohm differential rppd termination. Its centre tap carries the gm bias, so one network matches the IF port, biases the gm pair and rejects the IF DAC's harmonics without peaking.
+
+## Up-conversion mixer (`upmixer`)
+
+A double-balanced active mixer: a degenerated gm pair, a Gilbert quad, a limiting LO buffer whose loads set the quad base level, and a bias block. Its core `upmixer_core` is drawn and every row is simulated on its extracted netlist.
 
 ```
  IFP/IFN --if_network--+- gm_pair -- quad -- out_balun -- RFOUT (50 ohm)
@@ -10,6 +14,20 @@ The IF input network is a doubly terminated second-order Butterworth low-pass wh
  LOP/LON --lo_network--+- lo_buffer --+-- lo_tank
  (3 dBm, 100 ohm diff) | (VBLO)
  IREF, MODE ---------- bias -- VBGM, VBLO, keep-alive, PTAT tail
+```
+
+## I/Q up-converter (`upmixer_iq`)
+
+An image-reject up-converter built from the same blocks. Two channels, each an IF network, a gm pair and a quad, share one LO buffer through a two-stage RC polyphase split, and their quads join at one balun, so the upper sidebands add and the lower sidebands cancel. Drive the Q port 90 degrees ahead of the I port (Q = sin(wt + 90), I = sin(wt)) for the upper sideband. A current-steering trim DAC per channel steers a constant current between its quad's emitter nodes, so the two 8-bit codes TI and TQ (offset binary, 128 the middle code, 1.2 V CMOS from VDDD) move the LO feedthrough along the two LO axes and cancel it. The core `iq_core` is a schematic with estimated wire loads until it is drawn.
+
+```
+ IFIP/IFIN --if_network-- gm_pair --(trim_dac I)-- quad I --+
+ IFQP/IFQN --if_network-- gm_pair --(trim_dac Q)-- quad Q --+-- out_balun_iq -- RFOUT
+                                                     ^ bases of I and Q
+ LOP/LON --lo_network-- lo_buffer_iq --+-- quad_split --+-- lo_tank I, lo_tank Q
+                                       +-- lo_tank_ct (centre tap feeds the buffer)
+ IREF, MODE -- bias, gm_replica -- VBGM (both IF networks), VBLO, tail, keep-alive
+ TI[7:0], TQ[7:0], VDDD -- trim_dac I, trim_dac Q
 ```
 
 ## Results
@@ -67,7 +85,7 @@ Run the tests, which are the pytest tests followed by the whole sign-off of both
 make test
 ```
 
-Both commands install the Python packages in `requirements.txt` first, draw the core (`make layout`, which writes `build/layout/upmixer_core.gds`) and compile the Verilog-A model (`make model`, which writes `build/model/upmixer.osdi`). Every mixer bench simulates the netlist that signoff extracts from that drawing. `make bench BENCH=compression CORNER=slow` runs one bench at one corner, `make model-records` fits the model at every corner and records its long IF sweep, two-tone OIP3 and compression in Model records, `make crossings` runs the block benches at the crossings of the corner ranges, `make layout-plot` redraws the layout picture, and `make tables` regenerates the npn13G2 device tables.
+Both commands install the Python packages in `requirements.txt` first, draw the core (`make layout`, which writes `build/layout/upmixer_core.gds`) and compile the Verilog-A model (`make model`, which writes `build/model/upmixer.osdi`). Every mixer bench simulates the netlist that signoff extracts from that drawing. `make bench BENCH=compression CORNER=slow` runs one bench at one corner, `make model-records` fits the model at every corner and records its long IF sweep, two-tone OIP3 and compression in Model records, `make crossings` runs the block benches at the crossings of the corner ranges, `make layout-plot` redraws the layout picture, `make tables` regenerates the npn13G2 device tables, `make quad-drive` runs the quad's gain against LO drive at the three corners, and `make cputime` tallies ngspice's run time per bench after a whole sign-off run. The I/Q benches simulate `iq_core` as its schematic.
 
 ## Ports
 
@@ -80,15 +98,23 @@ Both commands install the Python packages in `requirements.txt` first, draw the 
 | MODE | input | below 0.4 V low power, above 1.6 V high linearity | 100 kohm pull-down, so an open pin selects low power |
 | VCC, GND | supply | 2.2 to 2.6 V | |
 
+The I/Q up-converter has the same LO, RFOUT, IREF, MODE and supply ports, and these besides.
+
+| Port | Direction | Level | Note |
+|---|---|---|---|
+| IFIP, IFIN, IFQP, IFQN | input | as IFP and IFN | two 100 ohm differential sources, Q 90 degrees ahead of I for the upper sideband |
+| TI[7:0], TQ[7:0] | input | 1.2 V CMOS | trim codes, offset binary, 128 the middle code |
+| VDDD | supply | 1.08 to 1.32 V | trim inputs' supply, before or after VCC |
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, the core `upmixer_core` and the top cell `upmixer` |
-| `benches/` | ngspice testbenches named after the figures they print, the device-table decks and the crossings configuration |
-| `upmixer/` | measurement functions, bench post-processing, the benches run one deck a mode, the model fit and its benches, the model records, the crossings run, device tables and plots |
+| `cells/` | one SPICE subcircuit a block, the cores `upmixer_core` and `iq_core` and the top cells `upmixer` and `upmixer_iq` |
+| `benches/` | ngspice testbenches named after the figures they print, the fixtures of both top cells, the device-table decks, the crossings configuration and the block benches run outside CI |
+| `upmixer/` | measurement functions, bench post-processing, the benches run one deck a mode, the I/Q benches and trim search, the trim DAC bench, the CPU-time tally, the model fit and its benches, the model records, the crossings run, device tables and plots |
 | `model/` | the Verilog-A model of the top cell |
-| `layout/` | the script that draws the core from the kit's PCells, and its picture |
+| `layout/` | the scripts that draw the core from the kit's PCells on one set of drawing primitives, and its picture |
 | `signoff/` | the mixer's sign-off configuration, the drawn core's, the locked limits and the open list |
 | `tests/` | pytest tests of the measurement functions, model fit, probe tables, crossings table and device tables, and the planted faults |
 | `doc/` | datasheet, model records, design review and design notes |

@@ -29,8 +29,8 @@ XRL vl gnd gnd rppd w=0.5u l=38u  $ 20 kohm, holds every unit source at 0.3 V dr
 XK2 vcr vcr k1 gnd sg13_hv_nmos w=30u l=1u ng=3  $ 1 uA/um, as XMR2
 XK1 k1 k1 gnd gnd sg13_hv_nmos w=3u l=1u ng=1  $ 10 uA/um, as the IREF diode
 
-* unit reference, 60 uA into eight unit sources
-XMR1 r1 kgate gnd gnd sg13_hv_nmos w=9.94u l=1u ng=1  $ copy of the IREF diode, 0.6 % narrow to centre the unit at 7.48 uA
+* unit reference, 70 uA into eight unit sources
+XMR1 r1 kgate gnd gnd sg13_hv_nmos w=9.94u l=1u ng=1  $ copy of the IREF diode, 0.6 % narrow against the systematic gain of the mirror
 XMR2 pr vcr r1 gnd sg13_hv_nmos w=100u l=1u ng=10  $ 1 uA/um
 XPR1 pr pr vcc vcc sg13_hv_pmos w=150u l=2u ng=15  $ 2 um long against the drain voltage difference of the mirror
 XPR2 vref pr vcc vcc sg13_hv_pmos w=105u l=2u ng=10  $ 0.7 of the copy, 8.75 uA a unit, so one axis at full scale reaches 18.8 dB below the LO port at the slow corner

@@ -591,3 +591,92 @@ folder. The model holds at the fit's conditions: 3 dBm LO, 100 uA IREF and
 the corner's supply. It does not follow the LO level, the IREF value or the
 supply within a corner, and it has no noise, no AM-to-PM conversion and no
 output match other than r_out.
+
+I/Q up-converter
+----------------
+
+``upmixer_iq`` is an image-reject up-converter built from the mixer's
+blocks. Two channels, each an IF network, a gm pair and a quad, share one
+LO buffer. The buffer drives a two-stage RC polyphase split in rppd and
+cap_cmim from a centre-tapped lumped tank, whose centre tap takes the
+buffer's DC from VCC through a 28 ohm rsil. The quads' collectors join at
+one balun, so the upper sidebands add and the lower sidebands cancel. Drive
+the Q port 90 degrees ahead of the I port for the upper sideband. A
+current-steering trim DAC per channel steers a constant 2.2 mA between its
+quad's two emitter nodes, so the codes TI and TQ move the LO feedthrough
+along the two LO axes without changing the quads' bias. A second gm
+replica beside the bias block feeds the shared VBGM, and VBLO sits 0.5 V
+below VCC so that the buffer's larger swing stays within 1.6 V of V_CE.
+
+The I/Q core ``iq_core`` is not drawn yet. Its figures below come from its
+schematic with estimated wire loads, simulated by ``signoff sim
+signoff/upmixer.toml BENCH`` on the cells of commit 5a56c85.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Upper-sideband gain, low power (dB)
+     - 9.99
+     - 10.64
+     - 8.95
+     - at least 0
+   * - Upper-sideband gain, high linearity (dB)
+     - 11.69
+     - 11.35
+     - 11.35
+     -
+   * - Image, worse mode (dB)
+     - 38.3
+     - 43.2
+     - 42.3
+     - at least 30
+   * - Image, worst of 20 mismatch samples (dB)
+     - 25.3
+     -
+     -
+     - at least 25
+   * - Image with both DACs at full scale of either sign (dB)
+     - 38.3
+     -
+     -
+     - at least 30
+   * - Supply power, high linearity (mW)
+     - 135.6
+     - 120.6
+     - 156.3
+     - at most 150 at tt
+   * - Quad LO drive, worse mode (V peak differential)
+     - 0.31
+     - 0.26
+     - 0.36
+     -
+   * - Trim range, one axis at full scale, below the LO port (dB)
+     -
+     - 18.8
+     - 17.6
+     - at most 20
+   * - Trim DAC largest DNL (LSB)
+     - 0.002
+     - 0.002
+     - 0.005
+     - at most 1
+
+The conversion figures are from ``iq_conversion`` (tt with 20 samples, on
+the cells of commit f2f41b3 with the trim DAC of 5a56c85 before its unit
+was raised; slow and fast on 5a56c85). The trim range is from ``trim`` and
+the DNL from ``trim_dac``, both on 5a56c85. The trim DAC's DNL over 20
+mismatch samples at tt is 0.09 to 0.21 LSB. Its full scale is plus or
+minus 2.22 mA of difference current in 255 steps of 17.4 uA, and the
+middle code leaves half a step. With IREF absent every DAC current is
+below 3 nA, and the trim inputs drive only LV devices, which see at most
+1.37 V in operation and 1.32 V while VDDD is up and VCC is not.
+
+The untrimmed, trimmed and drifted LO isolation over the 20 samples, the
+compression and the V_CE table of the I/Q are judged by the ``trim`` and
+``iq_compression`` benches in CI. Their whole-run figures are not yet
+recorded on this page.

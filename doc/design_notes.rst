@@ -614,3 +614,98 @@ which take their level through the split's series resistors, sat 9 to
 parallel resistor of the same Q at 90 GHz, so a DC current sees no loss
 resistance, as in a metal inductor whose DC resistance is far below its
 loss at 90 GHz.
+
+Trim range short at the slow corner
+-----------------------------------
+
+With a 7.5 uA unit (plus or minus 1.91 mA of difference current), the
+``trim`` bench gave a trim range of 20.10 dB below the LO port in
+high-linearity mode at the slow corner (``signoff sim
+signoff/upmixer.toml trim --corner slow,fast --samples 0`` on the
+schematic), against the 20 dB row. The polyphase split lowered the quad
+drive, and with it the share of the steered current that the quads
+commutate into the LO tone. The unit reference mirror now gives 0.7 of its
+copy instead of 0.6, so the unit is 8.75 uA and full scale is plus or
+minus 2.22 mA (``trim_dac`` at the typical corner). The same run then gave
+18.82 dB at the slow corner and 17.56 dB at the fast one. The step is
+17.4 uA, above the 15 uA of the first plan. Rounding leaves at most half a
+step on each axis, which the plan's budget puts about 65 dB below the LO
+port, still far below the 50 dB row.
+
+Mismatch check of the trim search too tight at the fast corner
+--------------------------------------------------------------
+
+The ``trim`` bench checks that every ngspice process of one sample drew the
+same mismatch by comparing VBGM at the start of each run. The first limit,
+1 uV, failed at the fast corner with 2.0 uV, because the trim code moves
+the gm collectors and, through the replica's base current, VBGM by a few
+microvolts. A mismatch draw moves VBGM by millivolts, so the limit is now
+50 uV.
+
+CPU-minutes per bench
+---------------------
+
+ngspice 45 on this machine answers ``rusage`` with elapsed time only, so
+every ngspice run closes with ``rusage totalcputime`` and ``make cputime``
+tallies those totals per bench after a whole run. The command benches also
+print each process's CPU time from the kernel. On an idle core the two
+agree, and under load the elapsed figure runs up to twice the CPU time.
+
+The single mixer's figures come from ``signoff run
+signoff/upmixer.toml`` on the tree of commit 8f9f73b (extracted core),
+29.9 min wall on 8 cores at a load of 11 to 19, in which the I/Q benches
+did not run. The I/Q figures come from ``signoff sim`` runs of single
+benches on the schematic of commit 5a56c85 (kernel CPU of the command
+benches, ngspice totals of ``trim_dac``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kernel CPU-minutes
+     - ngspice elapsed minutes
+     - Source
+   * - compression
+     - 56.6
+     - 116.5
+     - whole run, three corners
+   * - if_response
+     - 48.9
+     - 110.2
+     - whole run, three corners
+   * - model
+     - 37.3
+     - 56.3
+     - whole run
+   * - isolation (20 samples)
+     - not printed
+     - about 42 (log times)
+     - whole run
+   * - conversion
+     - not printed
+     - about 18 (log times)
+     - whole run
+   * - powerup, mode_pin, model_filter
+     - 1.7
+     - 4.8
+     - whole run
+   * - iq_conversion, slow and fast
+     - 7.8
+     -
+     - one run of each corner
+   * - trim_dac, three corners
+     - 
+     - 4.1
+     - one run of each corner; 20 samples add about 17
+   * - trim, one mismatch sample
+     - 2.7
+     -
+     - one sample in a scratch run with the same bench
+
+From these, the I/Q benches come to about 220 CPU-minutes for a whole run
+(``iq_conversion`` about 100 with its 20 samples, ``trim`` about 60 for
+the corners and 20 samples, ``iq_compression`` about 45, ``trim_dac``
+about 20), against the 150 CPU-minutes allowed. With the single mixer's
+145, CI needs about 365 CPU-minutes, which is above 45 minutes on 8 cores
+even with every core busy. The 60-minute CI budget is therefore not shown
+to hold, and it stays on the open list until a whole run is timed.

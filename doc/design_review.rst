@@ -210,11 +210,13 @@ fast corners unless a row names fewer.
      - An RC-CR split in rsil moves omega R C by -2.0 to +1.4 dB over
        temperature, and the quads do not limit hard at 90 GHz, so the image
        would be 22 to 25 dB against the 30 dB row.
-     - The split is built from rppd and cap_cmim, and the buffer swing is
-       raised for the split's loss. A block bench of quad gain against LO
-       drive decides whether the split must become a two-stage polyphase.
+     - The split is built from rppd and cap_cmim, and the buffer drives it
+       from a centre-tapped tank. The quad bench gave 0.25 to 0.7 dB of
+       gain per dB of drive, so slope times the one-stage split's 1.4 to
+       1.8 dB corner error exceeded 0.25 dB, and the split is a two-stage
+       polyphase with poles at 77.5 and 104 GHz.
      - ``iq_conversion`` at every corner, and ``make quad-drive``
-       (results in the design notes)
+       (results in the design notes). The crossings are not run yet.
    * - IQ2
      - high
      - A DAC that adds current to one side of one quad raises that quad's

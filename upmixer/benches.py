@@ -71,7 +71,7 @@ VIF ifa ifb SIN(0 {{aif}} 1.25G)
 * a control-section save is lost at reset
 .save {nodes}
 
-{drive_steps(COMPRESSION_LEVELS[mode], "2.4n", f"compression_mode{mode}", nodes)}
+{drive_steps(COMPRESSION_LEVELS[mode], f"{post.COMPRESSION_WINDOW[1]:.4g}", f"compression_mode{mode}", nodes)}
 .end
 """
 
@@ -143,21 +143,24 @@ end
 """
 
 
-def mode_runs(bench, deck):
-    """One run a mode, as (folder, label, outputs, deck)."""
-    return [(f"mode{mode}", f"{bench} mode {mode}", *deck(mode)) for mode in post.MODES]
+def mode_runs(deck):
+    """One run a mode, as (folder, deck text, outputs)."""
+    return [as_run(f"mode{mode}", *deck(mode)) for mode in post.MODES]
 
 
 def if_response_runs():
     """One run a mode and IF run, the long ones first."""
-    return [(f"if_{run}_mode{mode}", f"if_response {run} mode {mode}", *if_response_deck(run, mode))
-            for run in IF_RUNS for mode in post.MODES]
+    return [as_run(f"if_{run}_mode{mode}", *if_response_deck(run, mode)) for run in IF_RUNS for mode in post.MODES]
+
+
+def as_run(name, outputs, text):
+    return name, text, outputs
 
 
 RUNS = {
-    "compression": lambda: mode_runs("compression", compression_deck),
+    "compression": lambda: mode_runs(compression_deck),
     "if_response": if_response_runs,
-    "powerup": lambda: mode_runs("powerup", powerup_deck),
+    "powerup": lambda: mode_runs(powerup_deck),
 }
 POSTS = {"compression": post.compression, "if_response": post.if_response, "powerup": post.powerup}
 
@@ -191,20 +194,26 @@ def run_ngspice(run, label, text, outputs):
     print(f"{label}: done, {wall:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in RUNS:
-        sys.exit(f"usage: python3 -m upmixer.benches {{{'|'.join(RUNS)}}}")
-    bench, folder = argv[1], Path(os.environ["SIGNOFF_DIR"])
-
-    # run side by side, one thread each, no more processes than the cores this bench may use
-    runs = RUNS[bench]()
-    with ThreadPoolExecutor(max_workers=min(len(runs), len(os.sched_getaffinity(0)))) as pool:
-        jobs = [pool.submit(run_ngspice, folder / name, label, text, outputs) for name, label, outputs, text in runs]
+def run_all(folder, runs, workers=None):
+    """Run each (name, deck text, outputs) in its own folder, one thread a run and at most
+    `workers` at a time (the cores this bench may use by default); any failure stops the bench."""
+    if not runs:
+        return
+    workers = min(len(runs), workers or len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(run_ngspice, folder / name, name, text, outputs) for name, text, outputs in runs]
     failures = [job.exception() for job in jobs if job.exception()]
     for failure in failures:
         print(failure)
     if failures:
         sys.exit(1)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in RUNS:
+        sys.exit(f"usage: python3 -m upmixer.benches {{{'|'.join(RUNS)}}}")
+    bench, folder = argv[1], Path(os.environ["SIGNOFF_DIR"])
+    run_all(folder, RUNS[bench]())
 
     # figures from every run
     POSTS[bench](folder)

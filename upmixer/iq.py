@@ -2,13 +2,12 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, post
-from .benches import run_ngspice
+from .benches import run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture_iq.spice"
@@ -21,14 +20,15 @@ LO_WINDOW = (0.2e-9, 0.5e-9)
 # quad bases of each channel, top-cell nets
 DRIVE = {"i": ("v(xdut.ilp)", "v(xdut.iln)"), "q": ("v(xdut.qlp)", "v(xdut.qln)")}
 
-# IF drive steps in dBm at each port, past input P1dB + 3 dB in each mode
+# IF drive steps in dBm at each port, past input P1dB + 3 dB in each mode at every corner
 COMPRESSION_LEVELS = {
-    0: (-30, -16, -13, -11, -10, -9, -8, -7, -6, -5),
-    1: (-30, -14, -10, -8, -7, -6, -5, -4, -3, -2, -1),
+    0: (-30, -13, -11, -10, -9, -8, -7, -6),
+    1: (-30, -10, -8, -7, -6, -5, -4, -3, -2),
 }
 
-# the highest steps up to input P1dB + 3 dB, run again with the trim at full scale
-FULL_SCALE_STEPS = 2
+# V_CE rises with every drive step, so the highest step up to input P1dB + 3 dB runs again with
+# the trim at full scale
+FULL_SCALE_STEPS = 1
 
 
 def opening(title, mode, params=""):
@@ -65,19 +65,6 @@ def code_runs(codes, stop, stem, vectors, levels=(None,)):
             lines += ["reset", f"tran 0.25p {stop} 0 0.25p", f"wrdata {name}.txt {vectors}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
-
-
-def run_all(folder, runs):
-    """Run (name, deck text, outputs) side by side, one thread each; any failure stops the bench."""
-    if not runs:
-        return
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = [pool.submit(run_ngspice, folder / name, name, text, outputs) for name, text, outputs in runs]
-    failures = [future.exception() for future in futures if future.exception()]
-    for failure in failures:
-        print(failure)
-    if failures:
-        sys.exit(1)
 
 
 def is_sample():
@@ -129,13 +116,13 @@ def conversion(folder):
 
     figures = {}
     for number, mode in post.MODES.items():
-        middle = conversion_figures(read(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(MIDDLE)}.txt"))
+        middle = conversion_figures(post.read_with_ground(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(MIDDLE)}.txt"))
         print(f"{mode}: upper {middle['usb_db']:.2f} dB, lower {middle['lsb_db']:.2f} dB, image {middle['image_db']:.2f} dB, "
               f"quad drive I {middle['drive_i_v']:.3f} V, Q {middle['drive_q_v']:.3f} V")
         figures |= {with_mode(name, mode): value for name, value in middle.items()}
         if full_scale:
             for sign, codes in FULL_SCALE.items():
-                steered = conversion_figures(read(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(codes)}.txt"))
+                steered = conversion_figures(post.read_with_ground(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(codes)}.txt"))
                 print(f"{mode}: trim at full scale {sign}, upper {steered['usb_db']:.2f} dB, image {steered['image_db']:.2f} dB")
                 figures[f"image_fs_{sign}_{mode}_db"] = steered["image_db"]
 
@@ -152,13 +139,6 @@ def conversion(folder):
 def with_mode(name, mode):
     stem, unit = name.rsplit("_", 1)
     return f"{stem}_{mode}_{unit}"
-
-
-def read(path):
-    print(f"reading {path.name}")
-    columns = measure.read_waveforms(path)
-    columns["0"] = np.zeros_like(columns["time"])
-    return columns
 
 
 # Compression
@@ -195,41 +175,45 @@ def probe_nodes():
     return sorted({column for pair in transistors().values() for column in pair if column != "0"})
 
 
-def compression_deck(mode, codes, levels):
+def compression_runs(mode, codes, level, stem):
+    """One process a drive step, with the trim at the given code pair."""
     vectors = " ".join(["v(rfout)", "v(ifia)", "v(ifib)", *probe_nodes()])
-    return opening("I/Q compression", mode) + IF_SOURCES + f"""
+    name = f"{stem}_{code_tag(codes)}_{level}"
+    text = opening("I/Q compression", mode) + IF_SOURCES + f"""
 * a control-section save is lost at reset
 .save {vectors}
 
-{code_runs(codes, "2.4n", f"compression_mode{mode}", vectors, levels)}
+{code_runs([codes], f"{post.COMPRESSION_WINDOW[1]:.4g}", stem, vectors, [level])}
 .end
 """
+    return name, text, [f"{name}.txt"]
 
 
-def compression_outputs(mode, codes, levels):
-    return [f"compression_mode{mode}_{code_tag(pair)}_{level}.txt" for pair in codes for level in levels]
+def step_file(folder, mode, codes, level):
+    name = f"compression_mode{mode}_{code_tag(codes)}_{level}"
+    return folder / name / f"{name}.txt"
 
 
 def compression_step(path):
-    columns = read(path)
-    drive = post.source_dbm(columns, "v(ifia)", "v(ifib)", post.IF_FREQ, WINDOW)
-    output = post.output_dbm(columns, post.RF_FREQ, WINDOW)
+    columns = post.read_with_ground(path)
+    drive = post.source_dbm(columns, "v(ifia)", "v(ifib)", post.IF_FREQ, post.COMPRESSION_WINDOW)
+    output = post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW)
     vce, device = measure.largest_vce(columns, transistors())
     return drive, output, vce, device
 
 
 def compression(folder):
 
-    # drive steps at the middle code, each mode side by side
-    run_all(folder, [(f"compression_mode{mode}", compression_deck(mode, [MIDDLE], levels), compression_outputs(mode, [MIDDLE], levels))
-                     for mode, levels in COMPRESSION_LEVELS.items()])
+    # drive steps at the middle code, one process a step
+    run_all(folder, [compression_runs(mode, MIDDLE, level, f"compression_mode{mode}")
+                     for mode, levels in COMPRESSION_LEVELS.items() for level in levels])
 
     figures, reaches = {}, {}
     for number, mode in post.MODES.items():
 
         # compression point of the upper sideband
         levels = COMPRESSION_LEVELS[number]
-        steps = [compression_step(folder / f"compression_mode{number}" / name) for name in compression_outputs(number, [MIDDLE], levels)]
+        steps = [compression_step(step_file(folder, number, MIDDLE, level)) for level in levels]
         steps.sort()
         drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
         for drive, output, vce, device in steps:
@@ -243,15 +227,11 @@ def compression(folder):
         print(f"{mode}: iP1dB {ip1db:.2f} dBm, largest V_CE {middle[0]:.3f} V ({middle[1]}) up to {drives[reach - 1]:.2f} dBm")
         figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_middle_{mode}_v": middle[0]}
 
-    # the top steps again with the trim at full scale of either sign
-    runs = []
-    for number, levels in reaches.items():
-        for sign, codes in FULL_SCALE.items():
-            runs.append((f"compression_mode{number}_{sign}", compression_deck(number, [codes], levels), compression_outputs(number, [codes], levels)))
-    run_all(folder, runs)
+    # the top step again with the trim at full scale of either sign
+    run_all(folder, [compression_runs(number, codes, level, f"compression_mode{number}")
+                     for number, levels in reaches.items() for codes in FULL_SCALE.values() for level in levels])
     for number, mode in post.MODES.items():
-        steered = [compression_step(folder / f"compression_mode{number}_{sign}" / name)
-                   for sign, codes in FULL_SCALE.items() for name in compression_outputs(number, [codes], reaches[number])]
+        steered = [compression_step(step_file(folder, number, codes, level)) for codes in FULL_SCALE.values() for level in reaches[number]]
         for drive, output, vce, device in sorted(steered):
             print(f"{mode}: trim at full scale, in {drive:7.2f} dBm  out {output:7.2f} dBm  V_CE {vce:.3f} V ({device})")
         figures[f"vce_full_scale_{mode}_v"] = max(step[2] for step in steered)
@@ -296,7 +276,7 @@ def trim_stage(folder, stage, plans):
     """Run each mode's list of (name, codes, temperature) as one process, and read every run."""
     runs = [(f"{stage}_mode{mode}", trim_deck(mode, plan), [f"{name}.txt" for name, _, _ in plan]) for mode, plan in plans.items() if plan]
     run_all(folder, runs)
-    return {name: read(folder / f"{stage}_mode{mode}" / f"{name}.txt") for mode, plan in plans.items() for name, _, _ in plan}
+    return {name: post.read_with_ground(folder / f"{stage}_mode{mode}" / f"{name}.txt") for mode, plan in plans.items() for name, _, _ in plan}
 
 
 def leak(columns):
@@ -334,6 +314,15 @@ def trim(folder):
                        "codes": measure.trim_codes(MIDDLE, measure.trim_offset(matrix, phasors["middle"]))}
         print(f"{post.MODES[mode]}: LO port {port[mode]:.2f} dBm, untrimmed {found[mode]['untrimmed']:.2f} dB, "
               f"full-scale I {ranges[0]:.2f} dB, Q {ranges[1]:.2f} dB below the port, solved code {found[mode]['codes']}")
+
+    # At a corner without mismatch only the trim range is a row; the search runs on the samples.
+    if not is_sample():
+        figures = {f"range_{post.MODES[mode]}_db": found[mode]["range"] for mode in modes}
+        figures |= {f"lo_untrimmed_{post.MODES[mode]}_db": found[mode]["untrimmed"] for mode in modes}
+        figures["range_db"] = max(found[mode]["range"] for mode in modes)
+        for name, value in figures.items():
+            post.report(name, value)
+        return
 
     # solved code, then one Newton step from it with the same matrix
     runs = trim_stage(folder, "solved", {mode: [(f"solved_mode{mode}", found[mode]["codes"], None)] for mode in modes})
@@ -389,7 +378,7 @@ def quad_drive(folder):
     for number, mode in post.MODES.items():
         points = []
         for path in folder.glob(f"quad_drive_mode{number}_*.txt"):
-            columns = read(path)
+            columns = post.read_with_ground(path)
             drive = abs(measure.tone(columns["time"], columns["v(xdut.qbp)"] - columns["v(xdut.qbn)"], post.LO_FREQ, *WINDOW))
             points.append((drive, post.gain_db(columns, post.IF_FREQ, WINDOW)))
         if len(points) < 3:

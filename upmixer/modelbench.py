@@ -2,13 +2,12 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post
-from .benches import drive_steps, run_ngspice
+from . import benches, measure, model, post
+from .benches import drive_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -131,20 +130,9 @@ VIF ifa ifb SIN(0 {{aif}} {freq:.6g})
 
 # Runs
 
-class Run:
-    def __init__(self, name, text, outputs):
-        self.name, self.text, self.outputs = name, text, outputs
-
-
 def run_all(folder, runs):
-    """Every run in its own folder, a few at a time; any failure stops the bench."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_ngspice, folder / run.name, run.name, run.text, run.outputs) for run in runs]
-    failures = [job.exception() for job in jobs if job.exception()]
-    for failure in failures:
-        print(failure)
-    if failures:
-        sys.exit(1)
+    """Every run, as (name, deck text, outputs), in its own folder, a few at a time."""
+    benches.run_all(folder, runs, WORKERS)
 
 
 def read_network(path):
@@ -165,7 +153,7 @@ def read_network(path):
 # Fit
 
 def network_runs(folder):
-    return [Run(f"network_mode{mode}", network_deck(mode, f"network_mode{mode}.txt"), [f"network_mode{mode}.txt"]) for mode in MODES]
+    return [(f"network_mode{mode}", network_deck(mode, f"network_mode{mode}.txt"), [f"network_mode{mode}.txt"]) for mode in MODES]
 
 
 def network_run(folder):
@@ -207,10 +195,10 @@ def amplitude(columns, positive, negative, freq, window):
 
 
 def gain_runs(folder, mode):
-    runs = [Run(f"leak_mode{mode}", tone_deck("LO leakage", mode, [], SHORT_WINDOW[1], "leak.txt"), ["leak.txt"])]
+    runs = [(f"leak_mode{mode}", tone_deck("LO leakage", mode, [], SHORT_WINDOW[1], "leak.txt"), ["leak.txt"])]
     for level in FIT_LEVELS[mode]:
         name = f"gain_mode{mode}_{level}"
-        runs.append(Run(name, tone_deck(f"gain at {level} dBm", mode, [(FIT_FREQ, level, 0)], FIT_WINDOW[1], "gain.txt"), ["gain.txt"]))
+        runs.append((name, tone_deck(f"gain at {level} dBm", mode, [(FIT_FREQ, level, 0)], FIT_WINDOW[1], "gain.txt"), ["gain.txt"]))
     return runs
 
 
@@ -248,7 +236,7 @@ def compare_runs(card=None):
         for name, freqs in COMPARE_RUNS.items():
             tones = [(freq, COMPARE_DBM, 0) for freq in freqs]
             stop = LONG_WINDOW[1] if name != "1g25" else SHORT_WINDOW[1]
-            runs.append(Run(f"{label}_{name}_mode{mode}", tone_deck(f"{label} at {name}", mode, tones, stop, "compare.txt", card), ["compare.txt"]))
+            runs.append((f"{label}_{name}_mode{mode}", tone_deck(f"{label} at {name}", mode, tones, stop, "compare.txt", card), ["compare.txt"]))
     return runs
 
 
@@ -270,7 +258,7 @@ def model_compression_runs(card):
     runs = []
     for mode in MODES:
         outputs = [f"compression_{level}.txt" for level in MODEL_LEVELS]
-        runs.append(Run(f"model_compression_mode{mode}", sweep_deck("model compression", mode, MODEL_LEVELS, post.IF_FREQ, SHORT_WINDOW[1], "compression", card), outputs))
+        runs.append((f"model_compression_mode{mode}", sweep_deck("model compression", mode, MODEL_LEVELS, post.IF_FREQ, SHORT_WINDOW[1], "compression", card), outputs))
     return runs
 
 
@@ -355,8 +343,8 @@ def filter_bench(folder):
     tones = [(freq, GRID_DBM, newman_phase(number, len(GRID_TONES))) for number, freq in enumerate(GRID_TONES)]
     band = [tone for tone in tones if tone[0] != 3.75e9]
     third = [(3.75e9, GRID_DBM, 0)]
-    run_all(folder, [Run("model_grid", tone_deck("model IF response", 0, band, post.GRID_WINDOW[1], "grid.txt", card), ["grid.txt"]),
-                     Run("model_3g75", tone_deck("model at 3.75 GHz", 0, third, SHORT_WINDOW[1], "third.txt", card), ["third.txt"])])
+    run_all(folder, [("model_grid", tone_deck("model IF response", 0, band, post.GRID_WINDOW[1], "grid.txt", card), ["grid.txt"]),
+                     ("model_3g75", tone_deck("model at 3.75 GHz", 0, third, SHORT_WINDOW[1], "third.txt", card), ["third.txt"])])
 
     # rows as the transistor IF response reads them
     columns = tone_columns(folder / "model_grid" / "grid.txt")

@@ -17,6 +17,10 @@ LOAD_OHMS = 50.0
 # settled windows, whole periods of every tone and of the 50 MHz grid
 WINDOW = (1.6e-9, 4.0e-9)
 SHORT_WINDOW = (0.8e-9, 2.4e-9)
+
+# Compression steps are read over one IF period: against two periods, the compression points move
+# by at most 0.01 dB and the largest V_CE not at all (design notes, CPU-minutes per bench).
+COMPRESSION_WINDOW = (0.8e-9, 1.6e-9)
 GRID_WINDOW = (2.4e-9, 22.4e-9)
 GRID = 50e6
 
@@ -199,9 +203,9 @@ def compression(folder):
         steps = []
         for path in paths:
             columns = read_with_ground(path)
-            drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, SHORT_WINDOW)
+            drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, COMPRESSION_WINDOW)
             devices = device_vce(columns)
-            steps.append((drive, output_dbm(columns, RF_FREQ, SHORT_WINDOW), devices, *largest(devices)))
+            steps.append((drive, output_dbm(columns, RF_FREQ, COMPRESSION_WINDOW), devices, *largest(devices)))
         steps.sort(key=lambda step: step[0])
         drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
         for drive, output, _, vce, name in steps:

@@ -5,6 +5,7 @@
 .include lo_buffer_iq.spice
 .include quad_split.spice
 .include trim_dac.spice
+.include trim_bias.spice
 .include bias.spice
 .include gm_replica.spice
 
@@ -14,12 +15,15 @@
 * I channel
 Xgmi gip gin bip bin mode iref gnd gm_pair
 Xquadi outp outn ilp iln gip gin gnd quad
-Xdaci gip gin ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 iref vddd vcc gnd trim_dac
+Xdaci gip gin ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 vcb vcl vref vddd gnd trim_dac
 
 * Q channel
 Xgmq gqp gqn bqp bqn mode iref gnd gm_pair
 Xquadq outp outn qlp qln gqp gqn gnd quad
-Xdacq gqp gqn tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 iref vddd vcc gnd trim_dac
+Xdacq gqp gqn tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 vcb vcl vref vddd gnd trim_dac
+
+* trim DAC bias, from the IREF diode
+Xdacbias vcb vcl vref iref vcc gnd trim_bias
 
 * shared LO buffer and quadrature split
 Xbuffer bop bon bct lip lin tbias iref vcc gnd lo_buffer_iq

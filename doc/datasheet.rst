@@ -604,7 +604,10 @@ one balun, so the upper sidebands add and the lower sidebands cancel. Drive
 the Q port 90 degrees ahead of the I port for the upper sideband. A
 current-steering trim DAC per channel steers a constant 2.2 mA between its
 quad's two emitter nodes, so the codes TI and TQ move the LO feedthrough
-along the two LO axes without changing the quads' bias. A second gm
+along the two LO axes without changing the quads' bias. Each DAC has
+three thermometer-coded segments of 64 units under its top two bits and
+binary units of 1 to 32 under the rest, and both take their cascode gates
+and unit reference from one bias mirrored from the IREF diode. A second gm
 replica beside the bias block feeds the shared VBGM, and VBLO sits 0.5 V
 below VCC so that the buffer's larger swing stays within 1.6 V of V_CE.
 

@@ -642,6 +642,116 @@ the gm collectors and, through the replica's base current, VBGM by a few
 microvolts. A mismatch draw moves VBGM by millivolts, so the limit is now
 50 uV.
 
+Trim DACs set the time of every I/Q run
+---------------------------------------
+
+The first whole run with the I/Q benches (``.ci/run`` on a clean clone of
+commit 77ab60a, stopped after 58 min with ``trim`` and ``iq_compression``
+unfinished) showed the I/Q benches near 400 CPU-minutes against their 150:
+``iq_conversion`` alone took 88.9 kernel CPU-minutes in 46 processes, one
+2.4 ns run about 100 s. The cause was the trim DACs. The same 2.4 ns
+mode-0 run of ``iq_conversion`` (mismatch sample 1, typical corner,
+schematic, three runs side by side in a scratch folder) took 115.5 s of
+CPU with the first DAC and 34.1 s with both DACs replaced by ideal 1.1 mA
+sinks: the two DACs' 268 MOS instances, which only hold DC currents in an
+RF run, cost two thirds of every time point, since ngspice evaluates every
+PSP instance at every iteration whatever its state.
+
+The DAC now has 80 instances instead of 134: two thermometer bits drive
+three segments of 64 units and six binary bits carry 1 to 32 units (before:
+seven segments of 32 units and five bits), each bit's switch pair takes
+the pin and one inverter (before: two), and the decoder needs a NOR2, an
+inverter and a NAND2. Units, full scale and cascodes are unchanged. The
+same run then took 78.9 s (62.9 s with only two runs on the machine).
+``signoff sim signoff/upmixer.toml trim_dac --corner tt,slow,fast
+--samples 0`` gave full scale 2.2225, 2.2035 and 2.2286 mA and DNL 0.0018,
+0.0024 and 0.0045 LSB, as before, and 13 of the 20 locked samples (the
+rest of that run was stopped) 0.11 to 0.39 LSB of DNL, against 0.09 to
+0.21 with seven segments.
+
+Both DACs then took their cascode gates and unit reference from one bias
+cell, ``trim_bias``, instead of one each: 144 instances for the pair
+instead of 160. The same run took 71.1 s against 74.1 s for the unshared
+pair, both side by side under the load of a whole run, and ``trim_dac`` at
+the typical corner gave full scale 2.2224 mA and DNL 0.0018 LSB, as with
+a bias each.
+
+Tried and not kept, each in the same scratch set-up:
+
+- Without the LV unit cascodes (68 instances) the DAC's sum moved by
+  54.9 uA over the codes at the typical corner instead of 5.4 uA, because
+  each unit's drain then follows its switch node. The plan keeps the sum
+  constant so that the quads' base capacitance, and with it the split,
+  stays put, so the cascodes stay.
+- A 0.5 ps time step in place of 0.25 ps gave fewer time points (6253
+  against 9611) but no less CPU time (108 s against 97 s under the same
+  load), since ngspice's own error control sets the step here.
+- KLU in place of Sparse 1.3 (79.8 s against 80.6 s) and ``bypass=1``
+  (62.6 s against 62.9 s) save nothing: loading the devices takes about
+  three quarters of the time (150.6 s of 197.0 s of analysis in the run's
+  own statistics).
+- The ``iq_conversion`` window cannot be shortened: read over (0.8, 1.6) ns
+  instead of (0.8, 2.4) ns, the 20 samples of that first run moved their
+  image by up to 0.21 dB where the image is above about 37 dB.
+
+No operating point for some trim runs
+-------------------------------------
+
+The whole run with the new DAC (``.ci/run`` on a clean clone of commit
+1638075, 51 min on 8 cores) lost six of the 20 ``trim`` samples: ngspice
+found no operating point for one run of each, five at 85 C in the drift
+stage and one at 27 C (sample 9, solved code, high-linearity mode). The
+logs show the npn13G2 self-heating limiter receiving NaN in the first
+plain Newton solve, after which dynamic and true gmin stepping, source
+stepping and the transient operating point all failed, after 50 to 80 s
+each. The same six operating points, each alone in a scratch deck, all
+failed as they were, all converged in 0.7 to 3.1 s with ``.option
+noopiter`` (straight to gmin stepping), and two of them still failed with
+``gminfactor=2`` alone. Every I/Q deck now sets ``noopiter``, as the DAC's
+DC bench already did.
+
+Compression steps read over one IF period
+-----------------------------------------
+
+Both compression benches now end each drive step at 1.6 ns and read it
+over one IF period, (0.8, 1.6) ns. The figures of the 2.4 ns steps,
+against the same steps cut at 1.6 ns and read over that window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Largest move of iP1dB or OP1dB
+     - Largest V_CE move
+     - Source
+   * - ``compression`` tt, slow, fast
+     - 0.0037 dB
+     - 0 V
+     - ``signoff run`` on a clean clone of 77ab60a (extracted core)
+   * - ``iq_compression`` tt
+     - 0.0093 dB
+     - 0 V
+     - ``signoff sim ... iq_compression --corner tt,slow,fast`` on a
+       scratch copy of commit 1638075 with 2.4 ns steps, middle-code
+       sweeps (schematic)
+   * - ``iq_compression`` slow
+     - 0.0084 dB
+     - 0 V
+     - the same run
+   * - ``iq_compression`` fast
+     - 0.0126 dB
+     - 0.3 mV
+     - the same run
+
+The I/Q sweeps lost the steps below the compression region that no
+figure reads (-16 dBm in low-power and -14 dBm in high-linearity mode)
+and the top step of each mode, which lies past input P1dB + 3 dB at every
+corner (the same run reached -7 and -3 dBm at the fast corner). V_CE rises
+with every drive step, so only the highest step up to input P1dB + 3 dB
+runs again with the trim at full scale of either sign. Each step is now
+a process of its own, so no corner of ``iq_compression`` waits on one long
+process.
+
 CPU-minutes per bench
 ---------------------
 

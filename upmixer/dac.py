@@ -10,7 +10,7 @@ from . import post
 from .benches import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = ROOT / "cells" / "trim_dac.spice"
+CELLS = [ROOT / "cells" / "trim_bias.spice", ROOT / "cells" / "trim_dac.spice"]
 BITS = 8
 CODES = 2 ** BITS
 MIDDLE = CODES // 2
@@ -124,13 +124,14 @@ def deck(level, vddd):
     sides = "\n".join(f"V{channel}{side} c{side}{channel} 0 {level}" for channel in CHANNELS for side in "pn")
     sources = "\n".join(f"VB{bit} bs{bit} 0 0\nRB{bit}I bs{bit} t{bit}i 100\nRB{bit}Q bs{bit} t{bit}q 100" for bit in range(BITS))
     pins = " ".join(f"t{bit}{{channel}}" for bit in range(BITS))
-    dacs = "\n".join(f"XDAC{channel.upper()} cp{channel} cn{channel} {pins.format(channel=channel)} kgate vddd vcc 0 trim_dac" for channel in CHANNELS)
+    dacs = "\n".join(f"XDAC{channel.upper()} cp{channel} cn{channel} {pins.format(channel=channel)} vcb vcl vref vddd 0 trim_dac" for channel in CHANNELS)
     setting = "\n".join(f"  alter vb{bit} dc = vddd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))" for bit in range(BITS))
     vectors = " ".join([*(f"v(bs{bit})" for bit in range(BITS)), *(f"i(v{channel}{side})" for channel in CHANNELS for side in "pn")])
+    includes = "\n".join(f".include {cell}" for cell in CELLS)
     return f"""* trim DAC pair at every code, quad emitters at {level} V
 
 .include {os.environ["SIGNOFF_HEADER"]}
-.include {CELL}
+{includes}
 
 * supplies
 VCC vcc 0 {{vdd}}
@@ -147,6 +148,8 @@ XMR kgate kgate 0 0 sg13_hv_nmos w=10u l=1u ng=1
 * code bits, one source a bit for both channels
 {sources}
 
+* the shared bias and both DACs
+XBIAS vcb vcl vref kgate vcc 0 trim_bias
 {dacs}
 
 * Solve each code from scratch by gmin stepping: a DC sweep or an operating point that starts

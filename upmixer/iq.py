@@ -38,6 +38,10 @@ def opening(title, mode, params=""):
 .include {os.environ["SIGNOFF_NETLIST"]}
 .include {FIXTURE}
 .param mode_high={mode} pif=-30 {params}
+
+* Straight to gmin stepping: a first plain Newton solve can leave the npn13G2 self-heating at NaN
+* and then every homotopy fails (six mismatch samples at 27 and 85 C, design notes).
+.option noopiter
 """
 
 

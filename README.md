@@ -27,6 +27,7 @@ An image-reject up-converter built from the same blocks. Two channels, each an I
  LOP/LON --lo_network-- lo_buffer_iq --+-- quad_split --+-- lo_tank I, lo_tank Q
                                        +-- lo_tank_ct (centre tap feeds the buffer)
  IREF, MODE -- bias, gm_replica -- VBGM (both IF networks), VBLO, tail, keep-alive
+ IREF -- trim_bias -- cascode gates and unit reference of both DACs
  TI[7:0], TQ[7:0], VDDD -- trim_dac I, trim_dac Q
 ```
 

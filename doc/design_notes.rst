@@ -707,8 +707,24 @@ stepping and the transient operating point all failed, after 50 to 80 s
 each. The same six operating points, each alone in a scratch deck, all
 failed as they were, all converged in 0.7 to 3.1 s with ``.option
 noopiter`` (straight to gmin stepping), and two of them still failed with
-``gminfactor=2`` alone. Every I/Q deck now sets ``noopiter``, as the DAC's
+``gminfactor=2`` alone. Every I/Q deck then set ``noopiter``, as the DAC's
 DC bench already did.
+
+The next whole run (``.ci/run`` on a clean clone of commit 7b39128, with
+one DAC bias for both channels and so other mismatch draws) still lost
+operating points, at least four: ``iq_conversion`` sample 14 in
+high-linearity mode at 27 C and ``trim`` samples 4, 8 and 11, this time
+with the NaN inside dynamic gmin stepping. Alone in scratch decks, the
+two of them tried (``iq_conversion`` sample 14 and ``trim`` sample 4 at
+85 C) failed with ``noopiter`` and with source stepping first, and
+converged with gmin steps of two (``noopiter gminfactor=2``, 10.3 and
+7.2 s of analysis) and of three (3.0 and 10.9 s). Steps of two also found
+the six operating points of the run before. They cost 2.4 to 8 s against
+0.7 to 3 s for steps of ten, about 30 CPU-minutes over the I/Q runs of a
+whole run, so the I/Q benches keep steps of ten and run a process again
+with steps of two only when ngspice reports no operating point. The first
+log stays beside the run as ``run_first.log``, and a process that fails
+again stops the bench.
 
 Compression steps read over one IF period
 -----------------------------------------

@@ -58,8 +58,31 @@ def test_sum_per_bench(tmp_path):
                        "model_filter (faults/filter_cap)": [1, 120.0]}
     assert kinds == {"elapsed"} and not missing
     lines = cputime.table(benches, kinds).splitlines()
-    assert lines[1].split() == ["compression", "2", "2.0"]
-    assert [line for line in lines if line.startswith("total")][0].split() == ["total", "5", "5.1"]
+    assert lines[1].split() == ["compression", "2", "2.0", "-"]
+    assert [line for line in lines if line.startswith("total")][0].split() == ["total", "5", "5.1", "0.0"]
+
+
+DONE = """compression_mode0: running in /x/compression_mode0
+compression_mode0: done, 300 s wall, 150 s CPU
+compression_mode1: done, 200 s wall, 90 s CPU
+"""
+
+
+def test_kernel_cpu_per_bench(tmp_path):
+    write_run(tmp_path / "spec" / "compression" / "tt" / "mode0", 90.0)
+    (tmp_path / "spec" / "compression" / "tt" / "command.log").write_text(DONE)
+    (tmp_path / "spec" / "compression" / "slow").mkdir(parents=True)
+    (tmp_path / "spec" / "compression" / "slow" / "command.log").write_text(DONE.replace("150", "30"))
+    kernel = cputime.kernel_tally(tmp_path)
+    assert kernel == {"compression": [4, 360.0]}
+    benches, kinds, _ = cputime.tally(tmp_path)
+    assert cputime.table(benches, kinds, kernel).splitlines()[1].split() == ["compression", "1", "1.5", "6.0"]
+
+
+@pytest.mark.parametrize("line", ["mode0: done, 300 s wall", "mode0: done, 300 s wall, soon s CPU", "mode0: done, 3e2 s wall, 9 s CPU"])
+def test_garbled_kernel_line_fails(line):
+    with pytest.raises(cputime.CpuTimeError):
+        cputime.kernel_seconds(line + "\n", "command.log")
 
 
 def test_log_without_total_fails(tmp_path, capsys):

@@ -194,14 +194,35 @@ def run_ngspice(run, label, text, outputs):
     print(f"{label}: done, {wall:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
 
 
-def run_all(folder, runs, workers=None):
+# ngspice's last word when every homotopy for the operating point has failed
+NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+
+
+def run_all(folder, runs, workers=None, fallback=None):
     """Run each (name, deck text, outputs) in its own folder, one thread a run and at most
-    `workers` at a time (the cores this bench may use by default); any failure stops the bench."""
+    `workers` at a time (the cores this bench may use by default); any failure stops the bench.
+    With `fallback`, a run that found no operating point runs once more with the deck that
+    fallback(text) gives, and its first log is kept as run_first.log."""
     if not runs:
         return
     workers = min(len(runs), workers or len(os.sched_getaffinity(0)))
+
+    def attempt(name, text, outputs):
+        run = folder / name
+        try:
+            run_ngspice(run, name, text, outputs)
+        except RuntimeError as error:
+            log = run / "run.log"
+            if fallback is None or not log.is_file() or NO_OPERATING_POINT not in log.read_text(errors="replace"):
+                raise
+            log.rename(run / "run_first.log")
+            for output in outputs:
+                (run / output).unlink(missing_ok=True)
+            print(f"{name}: no operating point ({error}); run again with the fallback homotopy", flush=True)
+            run_ngspice(run, name, fallback(text), outputs)
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_ngspice, folder / name, name, text, outputs) for name, text, outputs in runs]
+        jobs = [pool.submit(attempt, name, text, outputs) for name, text, outputs in runs]
     failures = [job.exception() for job in jobs if job.exception()]
     for failure in failures:
         print(failure)

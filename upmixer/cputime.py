@@ -9,6 +9,10 @@ from pathlib import Path
 TOTAL = re.compile(r"^\s*Total (CPU|elapsed) time \(seconds\) = (\S+)\s*$", re.M)
 
 
+# the kernel's CPU time of each ngspice process, as the command benches print it on its end
+KERNEL = re.compile(r"^\S+: done, \d+ s wall, (\d+) s CPU$")
+
+
 class CpuTimeError(ValueError):
     pass
 
@@ -61,16 +65,46 @@ def tally(folder):
     return benches, kinds, missing
 
 
-def table(benches, kinds):
+def kernel_seconds(text, name="log"):
+    """The kernel CPU seconds of every process a command log reports as done."""
+    seconds = []
+    for line in text.splitlines():
+        if ": done," not in line:
+            continue
+        match = KERNEL.match(line.strip())
+        if not match:
+            raise CpuTimeError(f"{name}: unreadable end of a process: {line.strip()!r}")
+        seconds.append(float(match.group(1)))
+    return seconds
+
+
+def kernel_tally(folder):
+    """{bench: [processes, kernel CPU seconds]} from the command benches' logs."""
+    benches = {}
+    for log in sorted(Path(folder).rglob("command.log")):
+        seconds = kernel_seconds(log.read_text(errors="replace"), str(log))
+        if seconds:
+            row = benches.setdefault(bench_of(folder, log), [0, 0.0])
+            row[0] += len(seconds)
+            row[1] += sum(seconds)
+    return benches
+
+
+def table(benches, kinds, kernel=None):
     unit = " and ".join(sorted(kinds)) if kinds else "CPU"
+    kernel = kernel or {}
     width = max([len("total"), *map(len, benches)])
-    lines = [f"{'bench':{width}}  processes  {unit} minutes"]
+    lines = [f"{'bench':{width}}  processes  {unit} minutes  kernel CPU minutes"]
     for bench in sorted(benches):
         processes, seconds = benches[bench]
-        lines.append(f"{bench:{width}}  {processes:9d}  {seconds / 60:8.1f}")
-    lines.append(f"{'total':{width}}  {sum(row[0] for row in benches.values()):9d}  {sum(row[1] for row in benches.values()) / 60:8.1f}")
+        cpu = f"{kernel[bench][1] / 60:18.1f}" if bench in kernel else f"{'-':>18}"
+        lines.append(f"{bench:{width}}  {processes:9d}  {seconds / 60:{len(unit) + 8}.1f}  {cpu}")
+    total_cpu = sum(row[1] for row in kernel.values()) / 60
+    lines.append(f"{'total':{width}}  {sum(row[0] for row in benches.values()):9d}  "
+                 f"{sum(row[1] for row in benches.values()) / 60:{len(unit) + 8}.1f}  {total_cpu:18.1f}")
     if "elapsed" in kinds:
         lines.append("This ngspice times its runs by the wall clock. Each run has one thread, so its CPU time is at most that.")
+    lines.append("Kernel CPU comes from the command benches' own logs; '-' marks a deck bench, which prints none.")
     return "\n".join(lines)
 
 
@@ -87,9 +121,13 @@ def main(argv):
     if not logs:
         sys.exit(f"cputime: no ngspice run.log beside a run.sp under {folder}")
     benches, kinds, missing = tally(folder)
+    try:
+        kernel = kernel_tally(folder)
+    except CpuTimeError as error:
+        sys.exit(f"cputime: {error}")
 
     # table, then the logs without a total
-    print(table(benches, kinds))
+    print(table(benches, kinds, kernel))
     if missing:
         print(f"cputime: {len(missing)} of {len(logs)} ngspice logs have no time total, so the table above is short by their runs:")
         for line in missing:

@@ -31,6 +31,24 @@ COMPRESSION_LEVELS = {
 FULL_SCALE_STEPS = 1
 
 
+# Straight to gmin stepping: a first plain Newton solve can leave the npn13G2 self-heating at NaN
+# and then every homotopy fails. Where gmin steps of ten fail as well, the run goes again with
+# steps of two, which is slower but found every such operating point (design notes).
+HOMOTOPY = ".option noopiter"
+FALLBACK_HOMOTOPY = ".option noopiter gminfactor=2"
+
+
+def slower_homotopy(text):
+    if HOMOTOPY + "\n" not in text:
+        raise ValueError("the deck has no homotopy option to replace")
+    return text.replace(HOMOTOPY + "\n", FALLBACK_HOMOTOPY + "\n", 1)
+
+
+def run(folder, runs):
+    """Every run side by side, each again with the slower homotopy if it found no operating point."""
+    run_all(folder, runs, fallback=slower_homotopy)
+
+
 def opening(title, mode, params=""):
     return f"""* {title}, mode {mode}
 
@@ -39,9 +57,7 @@ def opening(title, mode, params=""):
 .include {FIXTURE}
 .param mode_high={mode} pif=-30 {params}
 
-* Straight to gmin stepping: a first plain Newton solve can leave the npn13G2 self-heating at NaN
-* and then every homotopy fails (six mismatch samples at 27 and 85 C, design notes).
-.option noopiter
+{HOMOTOPY}
 """
 
 
@@ -116,7 +132,7 @@ def conversion_figures(columns):
 
 def conversion(folder):
     full_scale = os.environ.get("SIGNOFF_CORNER") == "tt" and not is_sample()
-    run_all(folder, conversion_runs(full_scale))
+    run(folder, conversion_runs(full_scale))
 
     figures = {}
     for number, mode in post.MODES.items():
@@ -209,7 +225,7 @@ def compression_step(path):
 def compression(folder):
 
     # drive steps at the middle code, one process a step
-    run_all(folder, [compression_runs(mode, MIDDLE, level, f"compression_mode{mode}")
+    run(folder, [compression_runs(mode, MIDDLE, level, f"compression_mode{mode}")
                      for mode, levels in COMPRESSION_LEVELS.items() for level in levels])
 
     figures, reaches = {}, {}
@@ -232,7 +248,7 @@ def compression(folder):
         figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_middle_{mode}_v": middle[0]}
 
     # the top step again with the trim at full scale of either sign
-    run_all(folder, [compression_runs(number, codes, level, f"compression_mode{number}")
+    run(folder, [compression_runs(number, codes, level, f"compression_mode{number}")
                      for number, levels in reaches.items() for codes in FULL_SCALE.values() for level in levels])
     for number, mode in post.MODES.items():
         steered = [compression_step(step_file(folder, number, codes, level)) for codes in FULL_SCALE.values() for level in reaches[number]]
@@ -279,7 +295,7 @@ VIFQ ifqa ifqb 0
 def trim_stage(folder, stage, plans):
     """Run each mode's list of (name, codes, temperature) as one process, and read every run."""
     runs = [(f"{stage}_mode{mode}", trim_deck(mode, plan), [f"{name}.txt" for name, _, _ in plan]) for mode, plan in plans.items() if plan]
-    run_all(folder, runs)
+    run(folder, runs)
     return {name: post.read_with_ground(folder / f"{stage}_mode{mode}" / f"{name}.txt") for mode, plan in plans.items() for name, _, _ in plan}
 
 

@@ -612,8 +612,10 @@ replica beside the bias block feeds the shared VBGM, and VBLO sits 0.5 V
 below VCC so that the buffer's larger swing stays within 1.6 V of V_CE.
 
 The I/Q core ``iq_core`` is not drawn yet. Its figures below come from its
-schematic with estimated wire loads, simulated by ``signoff sim
-signoff/upmixer.toml BENCH`` on the cells of commit 5a56c85.
+schematic with estimated wire loads, in the whole run of ``.ci/run`` on a
+clean clone of commit 6490777 (``signoff run signoff/upmixer.toml``,
+SIGNOFF PASS), from the ``iq_conversion``, ``iq_compression``, ``trim``
+and ``trim_dac`` benches.
 
 .. list-table::
    :header-rows: 1
@@ -624,14 +626,14 @@ signoff/upmixer.toml BENCH`` on the cells of commit 5a56c85.
      - fast
      - Limit
    * - Upper-sideband gain, low power (dB)
-     - 9.99
+     - 9.95
      - 10.64
      - 8.95
      - at least 0
    * - Upper-sideband gain, high linearity (dB)
-     - 11.69
+     - 11.65
      - 11.35
-     - 11.35
+     - 11.34
      -
    * - Image, worse mode (dB)
      - 38.3
@@ -639,47 +641,78 @@ signoff/upmixer.toml BENCH`` on the cells of commit 5a56c85.
      - 42.3
      - at least 30
    * - Image, worst of 20 mismatch samples (dB)
-     - 25.3
+     - 28.2
      -
      -
      - at least 25
    * - Image with both DACs at full scale of either sign (dB)
-     - 38.3
+     - 38.2
      -
      -
      - at least 30
    * - Supply power, high linearity (mW)
-     - 135.6
-     - 120.6
-     - 156.3
+     - 136.4
+     - 120.0
+     - 155.5
      - at most 150 at tt
    * - Quad LO drive, worse mode (V peak differential)
      - 0.31
      - 0.26
      - 0.36
      -
-   * - Trim range, one axis at full scale, below the LO port (dB)
+   * - OP1dB upper sideband, high linearity (dBm)
+     - 2.71
+     - 1.65
+     - 3.43
+     - at least -4
+   * - OP1dB upper sideband, low power (dBm)
+     - -2.45
+     - -2.94
+     - -2.26
      -
+   * - Largest V_CE to iP1dB + 3 dB, every code (V)
+     - 1.503
+     - 1.515
+     - 1.523
+     - at most 1.6
+   * - LO isolation untrimmed, worst of 20 samples (dB)
+     - 33.3
+     -
+     -
+     - at least 25
+   * - LO isolation trimmed, worst of 20 samples (dB)
+     - 62.6
+     -
+     -
+     - at least 50
+   * - LO isolation at -40 and 85 C, trimmed at 27 C, worst of 20 (dB)
+     - 51.4
+     -
+     -
+     - at least 40
+   * - Trim range, one axis at full scale, below the LO port (dB)
+     - 17.8
      - 18.8
-     - 17.6
+     - 17.5
      - at most 20
    * - Trim DAC largest DNL (LSB)
      - 0.002
      - 0.002
      - 0.005
      - at most 1
+   * - Trim DAC largest DNL, worst of 20 samples (LSB)
+     - 0.26
+     -
+     -
+     - at most 1
 
-The conversion figures are from ``iq_conversion`` (tt with 20 samples, on
-the cells of commit f2f41b3 with the trim DAC of 5a56c85 before its unit
-was raised; slow and fast on 5a56c85). The trim range is from ``trim`` and
-the DNL from ``trim_dac``, both on 5a56c85. The trim DAC's DNL over 20
-mismatch samples at tt is 0.09 to 0.21 LSB. Its full scale is plus or
-minus 2.22 mA of difference current in 255 steps of 17.4 uA, and the
-middle code leaves half a step. With IREF absent every DAC current is
-below 3 nA, and the trim inputs drive only LV devices, which see at most
-1.37 V in operation and 1.32 V while VDDD is up and VCC is not.
-
-The untrimmed, trimmed and drifted LO isolation over the 20 samples, the
-compression and the V_CE table of the I/Q are judged by the ``trim`` and
-``iq_compression`` benches in CI. Their whole-run figures are not yet
-recorded on this page.
+Mismatch samples run at the typical corner only. The trim search solves
+one code pair a mode from the middle code and one step of 127 codes on
+each axis, measures there, takes one Newton step and keeps the better;
+over the 20 samples the trimmed isolation is 62.6 to 69.3 dB and the
+drifted one 51.4 to 62.8 dB. The trim DAC's full scale is plus or minus
+2.22 mA of difference current in 255 steps of 17.4 uA, its sum moves by
+2 to 18 uA over the codes, and the middle code leaves half a step. The
+trim inputs drive only LV devices. With IREF absent every DAC current was
+below 3 nA on the first DAC of commit 5a56c85; that check has not been
+run again on the present one.

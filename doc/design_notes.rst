@@ -772,66 +772,103 @@ CPU-minutes per bench
 ---------------------
 
 ngspice 45 on this machine answers ``rusage`` with elapsed time only, so
-every ngspice run closes with ``rusage totalcputime`` and ``make cputime``
-tallies those totals per bench after a whole run. The command benches also
-print each process's CPU time from the kernel. On an idle core the two
-agree, and under load the elapsed figure runs up to twice the CPU time.
+every ngspice run closes with ``rusage totalcputime``, and ``make
+cputime`` tallies those totals per bench after a whole run, beside the
+kernel CPU time that the command benches print for each process. With
+more processes than cores the elapsed figure runs two to three times the
+CPU time.
 
-The single mixer's figures come from ``signoff run
-signoff/upmixer.toml`` on the tree of commit 8f9f73b (extracted core),
-29.9 min wall on 8 cores at a load of 11 to 19, in which the I/Q benches
-did not run. The I/Q figures come from ``signoff sim`` runs of single
-benches on the schematic of commit 5a56c85 (kernel CPU of the command
-benches, ngspice totals of ``trim_dac``).
+The figures are ``make cputime`` on the whole run of ``.ci/run`` on a
+clean clone of commit 6490777 (extracted single core, I/Q schematic),
+which ended in SIGNOFF PASS; ``make test`` took 52.9 min on 8 cores
+(3174 s), within the 60 minutes of the budget. The four processes that ran
+again with the slower homotopy count only their second run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Kernel CPU-minutes
+     - Processes
      - ngspice elapsed minutes
-     - Source
+     - Kernel CPU-minutes
    * - compression
-     - 56.6
-     - 116.5
-     - whole run, three corners
-   * - if_response
-     - 48.9
-     - 110.2
-     - whole run, three corners
-   * - model
-     - 37.3
-     - 56.3
-     - whole run
-   * - isolation (20 samples)
-     - not printed
-     - about 42 (log times)
-     - whole run
+     - 6
+     - 74.1
+     - 40.8
    * - conversion
-     - not printed
-     - about 18 (log times)
-     - whole run
-   * - powerup, mode_pin, model_filter
-     - 1.7
-     - 4.8
-     - whole run
-   * - iq_conversion, slow and fast
-     - 7.8
-     -
-     - one run of each corner
-   * - trim_dac, three corners
-     - 
-     - 4.1
-     - one run of each corner; 20 samples add about 17
-   * - trim, one mismatch sample
-     - 2.7
-     -
-     - one sample in a scratch run with the same bench
+     - 3
+     - 18.2
+     - not printed (deck bench)
+   * - if_response
+     - 12
+     - 93.1
+     - 52.3
+   * - isolation
+     - 20
+     - 36.1
+     - not printed (deck bench)
+   * - mode_pin
+     - 3
+     - 0.5
+     - not printed (deck bench)
+   * - model
+     - 72
+     - 93.4
+     - 42.0
+   * - model_filter
+     - 12
+     - 0.3
+     - 0.2
+   * - powerup
+     - 2
+     - 0.9
+     - 0.8
+   * - iq_conversion
+     - 46
+     - 163.8
+     - 68.8
+   * - iq_compression
+     - 63
+     - 230.7
+     - 62.9
+   * - trim
+     - 131
+     - 172.8
+     - 76.5
+   * - trim_dac
+     - 23
+     - 9.4
+     - 8.6
+   * - faults: crossed_lo (conversion)
+     - 1
+     - 1.8
+     - not printed (deck bench)
+   * - faults: filter_cap (model_filter)
+     - 12
+     - 0.3
+     - 0.3
+   * - faults: swapped_quadrature (iq_conversion)
+     - 2
+     - 5.4
+     - 5.4
+   * - faults: dac_unit_open (trim_dac)
+     - 3
+     - 1.8
+     - 1.8
 
-From these, the I/Q benches come to about 220 CPU-minutes for a whole run
-(``iq_conversion`` about 100 with its 20 samples, ``trim`` about 60 for
-the corners and 20 samples, ``iq_compression`` about 45, ``trim_dac``
-about 20), against the 150 CPU-minutes allowed. With the single mixer's
-145, CI needs about 365 CPU-minutes, which is above 45 minutes on 8 cores
-even with every core busy. The 60-minute CI budget is therefore not shown
-to hold, and it stays on the open list until a whole run is timed.
+The I/Q benches took 216.8 kernel CPU-minutes (``iq_conversion`` 68.8,
+``iq_compression`` 62.9, ``trim`` 76.5, ``trim_dac`` 8.6) against the
+150 of the plan, and stay on the open list with that figure. Three
+recorded attempts brought them down from about 400: the DAC of 80 instances
+instead of 134 (about a third off every I/Q transient), the compression
+steps read over one IF period in both compression benches, with fewer
+steps in ``iq_compression``,
+and one DAC bias for both channels (4 % off every I/Q transient). The
+attempts that did not help, and why the rest stays, are in Trim DACs set
+the time of every I/Q run. What remains is the plan's own count of runs:
+the ``trim`` bench's 14 runs of 0.5 ns a sample and ``iq_conversion``'s
+two 2.4 ns runs a sample, whose window cannot shorten, over 20 samples,
+with about half of every time point still spent in the DACs' MOS
+instances (about 71 s against 34 s for one run with ideal sinks, measured under
+different loads, Trim DACs set the time of every I/Q run). Only a DAC of far fewer devices would bring the I/Q benches
+to 150.

@@ -64,7 +64,7 @@ def test_sum_per_bench(tmp_path):
 
 DONE = """compression_mode0: running in /x/compression_mode0
 compression_mode0: done, 300 s wall, 150 s CPU
-compression_mode1: done, 200 s wall, 90 s CPU
+compression at 1.4 V: done, 200 s wall, 90 s CPU
 """
 
 

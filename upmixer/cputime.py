@@ -10,7 +10,7 @@ TOTAL = re.compile(r"^\s*Total (CPU|elapsed) time \(seconds\) = (\S+)\s*$", re.M
 
 
 # the kernel's CPU time of each ngspice process, as the command benches print it on its end
-KERNEL = re.compile(r"^\S+: done, \d+ s wall, (\d+) s CPU$")
+KERNEL = re.compile(r"^.+: done, \d+ s wall, (\d+) s CPU$")
 
 
 class CpuTimeError(ValueError):

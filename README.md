@@ -33,24 +33,41 @@ An image-reject up-converter built from the same blocks. Two channels, each an I
 
 ## Results
 
-The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commit 2332577, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic.
+The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/run` on a clean clone of commit 6490777, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every single-mixer transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic. Rows that begin with "I/Q" come from the schematic of `iq_core` with estimated wire loads ("met on the schematic"), since the I/Q core is not drawn yet; their mismatch rows run 20 samples at the typical corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0399 | dB | tt | 6.0399 | 6.0399 | met |
-| Whole circuit up-converts, both modes, every corner | at least -3 | 5.7132 | dB | fast | 5.7132 | 6.0399 | met |
-| SSB conversion gain, low-power mode | at least -3 | 5.7132 | dB | fast | 5.7132 | 6.0399 | met |
-| Output 1 dB compression, high-linearity mode | at least -4 | -2.4091 | dBm | slow | -2.4091 | -0.13632 | met |
-| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.796 | dB | tt | 4.796 | 4.796 | met |
-| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.5988 | dB | fast | 5.5988 | 7.227 | met |
-| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6616 | dB | slow | 1.1168 | 1.6616 | met |
-| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.0063693 | dB | fast | 0 | 0.0063693 | met |
-| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.631 | dB | tt sample 18 | 28.631 | 50.063 | met |
+| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0407 | dB | tt | 6.0407 | 6.0407 | met |
+| Whole circuit up-converts, both modes, every corner | at least -3 | 5.7138 | dB | fast | 5.7138 | 6.0407 | met |
+| SSB conversion gain, low-power mode | at least -3 | 5.7138 | dB | fast | 5.7138 | 6.0407 | met |
+| Output 1 dB compression, high-linearity mode | at least -4 | -2.4078 | dBm | slow | -2.4078 | -0.13645 | met |
+| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.7958 | dB | tt | 4.7958 | 4.7958 | met |
+| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.5987 | dB | fast | 5.5987 | 7.227 | met |
+| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6616 | dB | slow | 1.1169 | 1.6616 | met |
+| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.0064937 | dB | fast | 0 | 0.0064937 | met |
+| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.631 | dB | tt sample 18 | 28.631 | 50.059 | met |
 | Supply power, high-linearity mode | at most 75 | 70.117 | mW | tt | 70.117 | 70.117 | met |
-| Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5452 | V | fast | 1.4816 | 1.5452 | met |
-| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20281 | dB | slow | 0.077523 | 0.20281 | met |
-| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0399 | dB | tt | 6.0399 | 6.0399 | met (stretch) |
+| Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5452 | V | fast | 1.4817 | 1.5452 | met |
+| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20274 | dB | slow | 0.077504 | 0.20274 | met |
+| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0407 | dB | tt | 6.0407 | 6.0407 | met (stretch) |
 | Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.781 | dB | tt | 12.781 | 12.781 | met (stretch) |
+| I/Q: whole circuit up-converts to the upper sideband, both modes, typical corner | at least -3 | 9.947 | dB | tt | 9.947 | 9.947 | met on the schematic |
+| I/Q: upper-sideband conversion gain, low-power mode | at least 0 | 8.9471 | dB | fast | 8.9471 | 10.638 | met on the schematic |
+| I/Q: lower sideband below the upper sideband, untrimmed image, worse mode | at least 30 | 38.335 | dB | tt | 38.335 | 43.209 | met on the schematic |
+| I/Q: lower sideband below the upper sideband, worse mode, per mismatch sample | at least 25 | 28.237 | dB | tt sample 6 | 28.237 | 47.801 | met on the schematic |
+| I/Q: supply power, high-linearity mode | at most 150 | 136.39 | mW | tt | 136.39 | 136.39 | met on the schematic |
+| I/Q: output 1 dB compression on the upper sideband, high-linearity mode | at least -4 | 1.6542 | dBm | slow | 1.6542 | 3.4289 | met on the schematic |
+| I/Q: largest collector-emitter voltage of any npn13G2, both modes, drive to 3 dB beyond input P1dB, trim at the middle code and at full scale of either sign | at most 1.6 | 1.5226 | V | fast | 1.5027 | 1.5226 | met on the schematic |
+| I/Q: LO-to-RF isolation at 90 GHz below the LO port power, trim at the middle code, worse mode, per mismatch sample | at least 25 | 33.256 | dB | tt sample 1 | 33.256 | 46.567 | met on the schematic |
+| I/Q: LO-to-RF isolation after the trim search, each mode with its own code pair, worse mode, per mismatch sample | at least 50 | 62.572 | dB | tt sample 3 | 62.572 | 69.254 | met on the schematic |
+| I/Q: LO-to-RF isolation at -40 and 85 C with the code pairs trimmed at 27 C, worse case, per mismatch sample | at least 40 | 51.363 | dB | tt sample 15 | 51.363 | 62.773 | met on the schematic |
+| I/Q: LO at RFOUT below the LO port with one trim axis at full scale, smaller axis, worse mode (the trim cancels a leak this far below the port) | at most 20 | 18.805 | dB | slow | 17.524 | 18.805 | met on the schematic |
+| I/Q: trim DAC largest differential nonlinearity of either channel over every code | at most 1 | 0.0045028 | LSB | fast | 0.0018474 | 0.0045028 | met |
+| I/Q: trim DAC largest differential nonlinearity, per mismatch sample | at most 1 | 0.26369 | LSB | tt sample 17 | 0.095303 | 0.26369 | met |
+| I/Q: upper-sideband conversion gain, low-power mode (stretch) | at least 6 | 9.947 | dB | tt | 9.947 | 9.947 | met on the schematic (stretch) |
+| I/Q: untrimmed image rejection (stretch) | at least 35 | 38.335 | dB | tt | 38.335 | 43.209 | met on the schematic (stretch) |
+| I/Q: LO-to-RF isolation after the trim search, per mismatch sample (stretch) | at least 60 | 62.572 | dB | tt sample 3 | 62.572 | 69.254 | met on the schematic (stretch) |
+| I/Q: output 1 dB compression, high-linearity mode (stretch) | at least 2 | 2.7115 | dBm | tt | 2.7115 | 2.7115 | met on the schematic (stretch) |
 | gm pair current, MODE at 0 V (low power near 10 mA, high linearity near 20 mA) | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
 | gm pair current, MODE open | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
 | gm pair current, MODE at VCC | at least 14 | 19.584 | mA | slow | 19.584 | 20.341 | met |
@@ -60,15 +77,16 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` on commi
 | As above, IREF 1 us after the supply | at most 1 | 0.002996 | % | fast | 0.002996 | 0.002996 | met |
 | As above, IREF absent | at most 1 | 0.0029958 | % | fast | 0.0029958 | 0.0029958 | met |
 | Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 2.3893 | uA | fast | 2.3893 | 2.3893 | met |
-| Model: SSB conversion gain, low-power mode | at least -3 | 5.6796 | dB | fast | 5.6796 | 6.0564 | met |
-| Model: output 1 dB compression, high-linearity mode | at least -4 | -2.4532 | dBm | slow | -2.4532 | -0.14577 | met |
-| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.7195 | dB | tt | 4.7195 | 4.7195 | met |
+| Model: SSB conversion gain, low-power mode | at least -3 | 5.6803 | dB | fast | 5.6803 | 6.0572 | met |
+| Model: output 1 dB compression, high-linearity mode | at least -4 | -2.4519 | dBm | slow | -2.4519 | -0.14539 | met |
+| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.7197 | dB | tt | 4.7197 | 4.7197 | met |
 | Model: gain at 1.25 GHz IF above gain at 2.5 GHz IF | at least 5 | 5.6645 | dB | fast | 5.6645 | 7.078 | met |
 | Model: gain spread from 0.1 to 1.25 GHz IF | at most 2 | 1.5179 | dB | slow | 1.1745 | 1.5179 | met |
 | Model: largest gain rise toward higher IF from 0.1 to 1.25 GHz | at most 0.1 | 0 | dB | tt | 0 | 0 | met |
 | Model: gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.678 | dB | tt | 12.678 | 12.678 | met (stretch) |
+| I/Q: lower sideband below the upper sideband with both trim DACs at full scale of either sign, worse mode | at least 30 | 38.215 | dB | tt | 38.215 | 38.215 | met on the schematic |
 
-`signoff run signoff/core.toml` on the same commit checks the drawn core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults of the mixer, a crossed LO pair and an IF shunt capacitor at half value, are caught by function_tt and by the model's model_reject_2g5. `signoff/pending` is empty. The whole run took 29 min on 8 cores. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
+`signoff run signoff/core.toml` in the same run checks the drawn single core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults (a crossed LO pair, an IF shunt capacitor at half value, the quadrature split's outputs swapped and one trim DAC segment left open) are caught by function_tt, model_reject_2g5, iq_function_tt and iq_dac_dnl. `make test` took 52.9 min on 8 cores. Four I/Q ngspice processes found no operating point at first and ran again with gmin steps of two, as the design notes describe. `signoff/pending` lists the parts of the specification not built yet (the drawn I/Q core, the I/Q crossings, the trim register and its fault, the load-and-trim run, the I/Q model and datasheet) and the I/Q benches' CPU budget, which is not met: about 217 CPU-minutes against 150. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
 
 ## Getting started
 

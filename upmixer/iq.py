@@ -195,22 +195,31 @@ def probe_nodes():
     return sorted({column for pair in transistors().values() for column in pair if column != "0"})
 
 
-def compression_runs(mode, codes, level, stem):
+def compression_stem(mode):
+    return f"compression_mode{mode}"
+
+
+def step_name(mode, codes, level):
+    """A drive step's folder and, with .txt, its output, as code_runs names it."""
+    return f"{compression_stem(mode)}_{code_tag(codes)}_{level}"
+
+
+def compression_runs(mode, codes, level):
     """One process a drive step, with the trim at the given code pair."""
     vectors = " ".join(["v(rfout)", "v(ifia)", "v(ifib)", *probe_nodes()])
-    name = f"{stem}_{code_tag(codes)}_{level}"
+    name = step_name(mode, codes, level)
     text = opening("I/Q compression", mode) + IF_SOURCES + f"""
 * a control-section save is lost at reset
 .save {vectors}
 
-{code_runs([codes], f"{post.COMPRESSION_WINDOW[1]:.4g}", stem, vectors, [level])}
+{code_runs([codes], f"{post.COMPRESSION_WINDOW[1]:.4g}", compression_stem(mode), vectors, [level])}
 .end
 """
     return name, text, [f"{name}.txt"]
 
 
 def step_file(folder, mode, codes, level):
-    name = f"compression_mode{mode}_{code_tag(codes)}_{level}"
+    name = step_name(mode, codes, level)
     return folder / name / f"{name}.txt"
 
 
@@ -225,8 +234,7 @@ def compression_step(path):
 def compression(folder):
 
     # drive steps at the middle code, one process a step
-    run(folder, [compression_runs(mode, MIDDLE, level, f"compression_mode{mode}")
-                     for mode, levels in COMPRESSION_LEVELS.items() for level in levels])
+    run(folder, [compression_runs(mode, MIDDLE, level) for mode, levels in COMPRESSION_LEVELS.items() for level in levels])
 
     figures, reaches = {}, {}
     for number, mode in post.MODES.items():
@@ -248,8 +256,8 @@ def compression(folder):
         figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_middle_{mode}_v": middle[0]}
 
     # the top step again with the trim at full scale of either sign
-    run(folder, [compression_runs(number, codes, level, f"compression_mode{number}")
-                     for number, levels in reaches.items() for codes in FULL_SCALE.values() for level in levels])
+    run(folder, [compression_runs(number, codes, level)
+                 for number, levels in reaches.items() for codes in FULL_SCALE.values() for level in levels])
     for number, mode in post.MODES.items():
         steered = [compression_step(step_file(folder, number, codes, level)) for codes in FULL_SCALE.values() for level in reaches[number]]
         for drive, output, vce, device in sorted(steered):

@@ -19,7 +19,8 @@ WINDOW = (1.6e-9, 4.0e-9)
 SHORT_WINDOW = (0.8e-9, 2.4e-9)
 
 # Compression steps are read over one IF period: against two periods, the compression points move
-# by at most 0.01 dB and the largest V_CE not at all (design notes, CPU-minutes per bench).
+# by at most 0.013 dB and the largest V_CE by at most 0.3 mV (design notes, Compression steps read
+# over one IF period).
 COMPRESSION_WINDOW = (0.8e-9, 1.6e-9)
 GRID_WINDOW = (2.4e-9, 22.4e-9)
 GRID = 50e6

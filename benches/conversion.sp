@@ -19,7 +19,7 @@ set wr_vecnames
 foreach mode 0 1
   alterparam mode_high=$mode
   reset
-  tran 0.25p 4n 0 0.25p
+  tran 0.25p 2.4n 0 0.25p
   set name = conversion_mode{$mode}.txt
   wrdata $name v(rfout) v(ifa) v(ifb) v(vcc) v(xdut.qbp) v(xdut.qbn) i(vcc) @q.xdut.xcore.xbuffer_xq1.qnpn13g2[ic] @q.xdut.xcore.xbuffer_xq2.qnpn13g2[ic]
   destroy all

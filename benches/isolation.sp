@@ -17,7 +17,7 @@ set wr_vecnames
 foreach mode 0 1
   alterparam mode_high=$mode
   reset
-  tran 0.25p 2.4n 0 0.25p
+  tran 0.25p 0.935n 0 0.25p
   set name = isolation_mode{$mode}.txt
   wrdata $name v(rfout) v(lopa) v(lona)
   destroy all

@@ -38,7 +38,7 @@ def test_every_quad_switch_has_its_nets():
 def test_decks_save_every_probe(monkeypatch):
     monkeypatch.setitem(os.environ, "SIGNOFF_HEADER", "header.spice")
     monkeypatch.setitem(os.environ, "SIGNOFF_NETLIST", "cells.spice")
-    _, compression = benches.compression_deck(1)
+    _, compression = benches.compression_deck(1, [-30, -7])
     _, powerup = benches.powerup_deck(0)
     for node in post.probe_nodes():
         assert node in compression and node in powerup

@@ -7,28 +7,30 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import post
+from . import post, steps
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
-# IF drive steps in dBm, past input P1dB + 3 dB in each mode
+# IF drive grid in dBm, past input P1dB + 3 dB in each mode, and the input P1dB at the typical
+# corner where the step search starts
 COMPRESSION_LEVELS = {
     0: (-30, -20, -14, -11, -10, -9, -8, -7, -6, -5, -4),
     1: (-30, -20, -12, -9, -8, -7, -6, -5, -4, -3, -2, -1),
 }
+COMPRESSION_GUESS = {0: -10.8, 1: -7.5}
 
 # IF response: available power a tone, and each run's tones as (frequency, phase in degrees)
 IF_TONE_DBM = -40
-IF_BAND_TONES = ((0.1e9, 0), (0.2e9, 37), (0.3e9, 148), (0.45e9, 333), (0.6e9, 232), (0.75e9, 205), (0.9e9, 252),
-                 (1.0e9, 13), (1.1e9, 208), (1.15e9, 117), (1.2e9, 100), (1.25e9, 157), (2.5e9, 288))
+IF_BAND_TONES = ((0.1e9, 0), (0.2e9, 37), (0.3e9, 148), (0.4e9, 333), (0.5e9, 232), (0.6e9, 205), (0.7e9, 252),
+                 (0.8e9, 13), (0.9e9, 208), (1.0e9, 117), (1.1e9, 100), (1.2e9, 157), (2.5e9, 288))
 
-# The 3.75 GHz tone runs alone, because the third harmonic of 1.25 GHz lands on it. The band
-# keeps one run, because its 1.15 GHz tone and the 90 GHz LO share whole periods only on a 20 ns
-# window, so a split of the tones would add runs and leave the longest one as it is.
+# The 1.25 GHz band edge and the 3.75 GHz tone run alone: the edge is off the band's 100 MHz
+# grid, and the third harmonic of 1.25 GHz lands on 3.75 GHz.
 IF_RUNS = {
-    "band": (IF_BAND_TONES, post.GRID_WINDOW[1]),
-    "3g75": (((post.REJECT[1], 0),), post.WINDOW[1]),
+    "band": (IF_BAND_TONES, post.BAND_WINDOW[1]),
+    "1g25": (((post.BAND[1], 0),), post.SHORT_WINDOW[1]),
+    "3g75": (((post.REJECT[1], 0),), post.SHORT_WINDOW[1]),
 }
 
 
@@ -60,9 +62,9 @@ end
 """
 
 
-def compression_deck(mode):
+def compression_deck(mode, levels):
     nodes = " ".join(["v(rfout)", "v(ifa)", "v(ifb)", *post.probe_nodes()])
-    outputs = [f"compression_mode{mode}_{level}.txt" for level in COMPRESSION_LEVELS[mode]]
+    outputs = [f"compression_mode{mode}_{level}.txt" for level in levels]
     return outputs, opening("compression", mode, "pif=-30") + f"""
 * IF tone, EMF for pif available
 .param aif={{sqrt(800*1e-3*pow(10, pif/10))}}
@@ -71,7 +73,7 @@ VIF ifa ifb SIN(0 {{aif}} 1.25G)
 * a control-section save is lost at reset
 .save {nodes}
 
-{drive_steps(COMPRESSION_LEVELS[mode], f"{post.COMPRESSION_WINDOW[1]:.4g}", f"compression_mode{mode}", nodes)}
+{drive_steps(levels, f"{post.COMPRESSION_WINDOW[1]:.4g}", f"compression_mode{mode}", nodes)}
 .end
 """
 
@@ -157,12 +159,40 @@ def as_run(name, outputs, text):
     return name, text, outputs
 
 
-RUNS = {
-    "compression": lambda: mode_runs(compression_deck),
-    "if_response": if_response_runs,
-    "powerup": lambda: mode_runs(powerup_deck),
+def compression(folder):
+    """Only the drive steps that the figures read, one process a step, then every figure."""
+
+    def steps_round(wanted):
+        runs = [as_run(f"mode{mode}_{level}", *compression_deck(mode, [level])) for mode, levels in wanted.items() for level in levels]
+        run_all(folder, runs)
+        found = {}
+        for mode, levels in wanted.items():
+            found[mode] = {}
+            for level in levels:
+                columns = post.read_with_ground(folder / f"mode{mode}_{level}" / f"compression_mode{mode}_{level}.txt")
+                found[mode][level] = (post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.COMPRESSION_WINDOW),
+                                      post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW))
+        return found
+
+    searches = steps.search(COMPRESSION_LEVELS, COMPRESSION_GUESS, steps_round)
+    for mode, found in searches.items():
+        print(f"{post.MODES[mode]}: {len(found.steps)} of {len(COMPRESSION_LEVELS[mode])} drive steps run "
+              f"({', '.join(map(str, sorted(found.steps)))} dBm), iP1dB + 3 dB reached at {found.reach} dBm")
+    post.compression(folder)
+
+
+def runs_then_post(runs, read):
+    def bench(folder):
+        run_all(folder, runs())
+        read(folder)
+    return bench
+
+
+BENCHES = {
+    "compression": compression,
+    "if_response": runs_then_post(if_response_runs, post.if_response),
+    "powerup": runs_then_post(lambda: mode_runs(powerup_deck), post.powerup),
 }
-POSTS = {"compression": post.compression, "if_response": post.if_response, "powerup": post.powerup}
 
 
 def run_ngspice(run, label, text, outputs):
@@ -231,13 +261,9 @@ def run_all(folder, runs, workers=None, fallback=None):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in RUNS:
-        sys.exit(f"usage: python3 -m upmixer.benches {{{'|'.join(RUNS)}}}")
-    bench, folder = argv[1], Path(os.environ["SIGNOFF_DIR"])
-    run_all(folder, RUNS[bench]())
-
-    # figures from every run
-    POSTS[bench](folder)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m upmixer.benches {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[1]](Path(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post
+from . import measure, post, steps
 from .benches import run_all
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,20 +15,18 @@ FIXTURE = ROOT / "benches" / "fixture_iq.spice"
 MIDDLE = (128, 128)
 FULL_SCALE = {"plus": (255, 255), "minus": (0, 0)}
 WINDOW = post.SHORT_WINDOW
-LO_WINDOW = (0.2e-9, 0.5e-9)
+LO_WINDOW = post.LO_WINDOW
 
 # quad bases of each channel, top-cell nets
 DRIVE = {"i": ("v(xdut.ilp)", "v(xdut.iln)"), "q": ("v(xdut.qlp)", "v(xdut.qln)")}
 
-# IF drive steps in dBm at each port, past input P1dB + 3 dB in each mode at every corner
+# IF drive grid in dBm at each port, past input P1dB + 3 dB in each mode at every corner, and
+# the input P1dB at the typical corner where the step search starts
 COMPRESSION_LEVELS = {
     0: (-30, -13, -11, -10, -9, -8, -7, -6),
     1: (-30, -10, -8, -7, -6, -5, -4, -3, -2),
 }
-
-# V_CE rises with every drive step, so the highest step up to input P1dB + 3 dB runs again with
-# the trim at full scale
-FULL_SCALE_STEPS = 1
+COMPRESSION_GUESS = {0: -11.5, 1: -7.5}
 
 
 # Straight to gmin stepping: a first plain Newton solve can leave the npn13G2 self-heating at NaN
@@ -233,25 +231,37 @@ def compression_step(path):
 
 def compression(folder):
 
-    # drive steps at the middle code, one process a step
-    run(folder, [compression_runs(mode, MIDDLE, level) for mode, levels in COMPRESSION_LEVELS.items() for level in levels])
+    # drive steps at the middle code, one process a step, only those that the figures read
+    found = {}
 
+    def steps_round(wanted):
+        run(folder, [compression_runs(mode, MIDDLE, level) for mode, levels in wanted.items() for level in levels])
+        for mode, levels in wanted.items():
+            found.update({(mode, level): compression_step(step_file(folder, mode, MIDDLE, level)) for level in levels})
+        return {mode: {level: found[mode, level][:2] for level in levels} for mode, levels in wanted.items()}
+
+    searches = steps.search(COMPRESSION_LEVELS, COMPRESSION_GUESS, steps_round)
     figures, reaches = {}, {}
     for number, mode in post.MODES.items():
 
         # compression point of the upper sideband
-        levels = COMPRESSION_LEVELS[number]
-        steps = [compression_step(step_file(folder, number, MIDDLE, level)) for level in levels]
-        steps.sort()
-        drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
-        for drive, output, vce, device in steps:
+        levels = sorted(searches[number].steps)
+        print(f"{mode}: {len(levels)} of {len(COMPRESSION_LEVELS[number])} drive steps run ({', '.join(map(str, levels))} dBm)")
+        steps_run = sorted(found[number, level] for level in levels)
+        drives, outputs = np.array([step[0] for step in steps_run]), np.array([step[1] for step in steps_run])
+        for drive, output, vce, device in steps_run:
             print(f"{mode}: in {drive:7.2f} dBm  out {output:7.2f} dBm  gain {output - drive:6.2f} dB  V_CE {vce:.3f} V ({device})")
         ip1db, op1db = measure.compression_point(drives, outputs, small_signal_points=1)
         if drives[-1] < ip1db + 3:
             raise measure.MeasureError(f"{mode}: the sweep stops at {drives[-1]:.2f} dBm, short of iP1dB + 3 dB ({ip1db + 3:.2f} dBm)")
         reach = int(np.searchsorted(drives, ip1db + 3 - 1e-9)) + 1
-        reaches[number] = levels[reach - FULL_SCALE_STEPS:reach]
-        middle = max((step[2], step[3]) for step in steps[:reach])
+        if levels[reach - 1] != searches[number].reach:
+            raise measure.MeasureError(f"{mode}: the steps reach iP1dB + 3 dB at {levels[reach - 1]} dBm, the search at {searches[number].reach} dBm")
+        reaches[number] = (levels[reach - 1],)
+
+        # V_CE rises with drive, so the highest step up to input P1dB + 3 dB runs again with the
+        # trim at full scale
+        middle = max((step[2], step[3]) for step in steps_run[:reach])
         print(f"{mode}: iP1dB {ip1db:.2f} dBm, largest V_CE {middle[0]:.3f} V ({middle[1]}) up to {drives[reach - 1]:.2f} dBm")
         figures |= {f"ip1db_{mode}_dbm": ip1db, f"op1db_{mode}_dbm": op1db, f"vce_middle_{mode}_v": middle[0]}
 
@@ -274,6 +284,11 @@ def compression(folder):
 # Trim search
 
 TRIM_STEP = 127
+
+# With the IF silent the step sits at its limit, so a 0.5 ps limit takes a quarter off each run,
+# and moves the leak by a vector about 92 dB below the LO port (design notes, Floor of the trimmed
+# figures)
+TRIM_STEP_LIMIT = "0.5p"
 DRIFT_TEMPS = (-40, 85)
 TRIM_VECTORS = "v(rfout) v(lopa) v(lona) v(xdut.vbgm)"
 
@@ -287,7 +302,7 @@ def trim_deck(mode, runs):
         # a reset restores the deck's temperature
         if temp is not None:
             lines.append(f"option temp={temp}")
-        lines += [f"tran 0.25p {LO_WINDOW[1]:.4g} 0 0.25p", f"wrdata {name}.txt {TRIM_VECTORS}", "destroy all"]
+        lines += [f"tran {TRIM_STEP_LIMIT} {post.LO_STOP:.4g} 0 {TRIM_STEP_LIMIT}", f"wrdata {name}.txt {TRIM_VECTORS}", "destroy all"]
     lines.append(".endc")
     return opening("I/Q LO feedthrough", mode) + f"""
 * silent IF sources
@@ -330,11 +345,11 @@ def trim(folder):
         return phasor, isolation_db(phasor, port)
 
     # middle code and one step on each axis
-    steps = {"middle": MIDDLE, "step_i": (MIDDLE[0] + TRIM_STEP, MIDDLE[1]), "step_q": (MIDDLE[0], MIDDLE[1] + TRIM_STEP)}
-    runs = trim_stage(folder, "axes", {mode: [(f"{name}_mode{mode}", codes, None) for name, codes in steps.items()] for mode in modes})
+    axes = {"middle": MIDDLE, "step_i": (MIDDLE[0] + TRIM_STEP, MIDDLE[1]), "step_q": (MIDDLE[0], MIDDLE[1] + TRIM_STEP)}
+    runs = trim_stage(folder, "axes", {mode: [(f"{name}_mode{mode}", codes, None) for name, codes in axes.items()] for mode in modes})
     found, port = {}, {}
     for mode in modes:
-        phasors = {name: measured(runs, f"{name}_mode{mode}", mode)[0] for name in steps}
+        phasors = {name: measured(runs, f"{name}_mode{mode}", mode)[0] for name in axes}
         port[mode] = leak(runs[f"middle_mode{mode}"])[1]
         matrix = measure.trim_matrix(phasors["middle"], phasors["step_i"], phasors["step_q"], TRIM_STEP, TRIM_STEP)
         ranges = [isolation_db(phasors[name] - phasors["middle"], port[mode]) for name in ("step_i", "step_q")]

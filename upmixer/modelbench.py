@@ -30,7 +30,8 @@ EXCLUDED_SHARE = 0.05
 # settled windows, whole periods of every tone, sideband and the LO
 LONG_WINDOW = (0.8e-9, 2.8e-9)
 SHORT_WINDOW = post.SHORT_WINDOW
-FIT_WINDOW = (1.4e-9, 2.4e-9)
+FIT_WINDOW = (0.8e-9, 1.8e-9)
+EDGE_WINDOW = post.COMPRESSION_WINDOW
 
 # model compression at 1.25 GHz IF
 MODEL_LEVELS = tuple(range(-30, 3))
@@ -195,7 +196,7 @@ def amplitude(columns, positive, negative, freq, window):
 
 
 def gain_runs(folder, mode):
-    runs = [(f"leak_mode{mode}", tone_deck("LO leakage", mode, [], SHORT_WINDOW[1], "leak.txt"), ["leak.txt"])]
+    runs = [(f"leak_mode{mode}", tone_deck("LO leakage", mode, [], post.ISOLATION_STOP, "leak.txt"), ["leak.txt"])]
     for level in FIT_LEVELS[mode]:
         name = f"gain_mode{mode}_{level}"
         runs.append((name, tone_deck(f"gain at {level} dBm", mode, [(FIT_FREQ, level, 0)], FIT_WINDOW[1], "gain.txt"), ["gain.txt"]))
@@ -218,9 +219,9 @@ def read_mode(folder, mode):
         if_freq=FIT_FREQ,
         drive_dbm=np.array([step[0] for step in steps]),
         output_dbm=np.array([step[1] for step in steps]),
-        lo_emf=amplitude(leak, "v(lopa)", "v(lona)", post.LO_FREQ, SHORT_WINDOW),
-        lo_port=amplitude(leak, "v(lop)", "v(lon)", post.LO_FREQ, SHORT_WINDOW),
-        leak=amplitude(leak, "v(rfout)", None, post.LO_FREQ, SHORT_WINDOW),
+        lo_emf=amplitude(leak, "v(lopa)", "v(lona)", post.LO_FREQ, post.ISOLATION_WINDOW),
+        lo_port=amplitude(leak, "v(lop)", "v(lon)", post.LO_FREQ, post.ISOLATION_WINDOW),
+        leak=amplitude(leak, "v(rfout)", None, post.LO_FREQ, post.ISOLATION_WINDOW),
         supply_amps=-post.window_mean(small["time"], small["i(vcc)"], *FIT_WINDOW),
         iref_volts=post.window_mean(small["time"], small["v(iref)"], *FIT_WINDOW),
         if_common_volts=post.window_mean(small["time"], (small["v(ifp)"] + small["v(ifn)"]) / 2, *FIT_WINDOW),
@@ -235,7 +236,7 @@ def compare_runs(card=None):
     for mode in MODES:
         for name, freqs in COMPARE_RUNS.items():
             tones = [(freq, COMPARE_DBM, 0) for freq in freqs]
-            stop = LONG_WINDOW[1] if name != "1g25" else SHORT_WINDOW[1]
+            stop = LONG_WINDOW[1] if name != "1g25" else EDGE_WINDOW[1]
             runs.append((f"{label}_{name}_mode{mode}", tone_deck(f"{label} at {name}", mode, tones, stop, "compare.txt", card), ["compare.txt"]))
     return runs
 
@@ -246,7 +247,7 @@ def compare_gains(folder, label):
     for mode in MODES:
         for name, freqs in COMPARE_RUNS.items():
             columns = tone_columns(folder / f"{label}_{name}_mode{mode}" / "compare.txt")
-            window = SHORT_WINDOW if name == "1g25" else LONG_WINDOW
+            window = EDGE_WINDOW if name == "1g25" else LONG_WINDOW
             for freq in freqs:
                 gains[MODES[mode], freq] = post.gain_db(columns, freq, window)
     return gains

@@ -14,13 +14,8 @@ LABELS = {"lp": "low power", "hl": "high linearity"}
 
 
 def if_gains(folder):
-    """Gain against IF frequency in each mode, from the multitone runs."""
-    curves = {}
-    for mode, columns in post.mode_files(folder, "if_band").items():
-        tones = post.grid_tones(columns, post.GRID_WINDOW, 4e9)
-        freqs = np.array(sorted(tones))
-        curves[mode] = (freqs, [measure.conversion_gain_db(post.output_dbm(columns, post.LO_FREQ + freq, post.GRID_WINDOW), tones[freq]) for freq in freqs])
-    return curves
+    """Gain against IF frequency in each mode, from the multitone and band-edge runs."""
+    return post.band_gains(folder)
 
 
 def compression_curves(folder):

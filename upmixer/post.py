@@ -14,8 +14,7 @@ RF_FREQ = LO_FREQ + IF_FREQ
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 50.0
 
-# settled windows, whole periods of every tone and of the 50 MHz grid
-WINDOW = (1.6e-9, 4.0e-9)
+# settled window, whole periods of every tone
 SHORT_WINDOW = (0.8e-9, 2.4e-9)
 
 # Compression steps are read over one IF period: against two periods, the compression points move
@@ -24,6 +23,19 @@ SHORT_WINDOW = (0.8e-9, 2.4e-9)
 COMPRESSION_WINDOW = (0.8e-9, 1.6e-9)
 GRID_WINDOW = (2.4e-9, 22.4e-9)
 GRID = 50e6
+
+# LO leak with the IF silent, read over 12 LO periods once it has settled: from 0.8 ns in the
+# single mixer, within 0.018 dB of the read from 0.8 to 2.4 ns on every locked sample, and from
+# 0.2 ns in the I/Q trim runs (design notes, LO runs read over 12 periods)
+ISOLATION_WINDOW = (72 / LO_FREQ, 84 / LO_FREQ)
+ISOLATION_STOP = 0.935e-9
+LO_WINDOW = (18 / LO_FREQ, 30 / LO_FREQ)
+LO_STOP = 0.335e-9
+
+# The transistors' IF band runs on a 100 MHz grid, which the 0.1 GHz band edge needs anyway, so
+# its window is half the 50 MHz grid's. The 1.25 GHz edge runs apart, with the 3.75 GHz tone.
+BAND_GRID = 100e6
+BAND_WINDOW = (2.4e-9, 12.4e-9)
 
 # flat band and rejection points of the IF response
 BAND = (0.1e9, 1.25e9)
@@ -125,44 +137,56 @@ def conversion(folder):
     figures = {}
     for mode, columns in mode_files(folder, "conversion").items():
         time = columns["time"]
-        figures[f"cg_{mode}_db"] = gain_db(columns, IF_FREQ, WINDOW)
+        figures[f"cg_{mode}_db"] = gain_db(columns, IF_FREQ, SHORT_WINDOW)
 
         # quad drive, supply power and LO buffer tail
         drive = columns["v(xdut.qbp)"] - columns["v(xdut.qbn)"]
-        figures[f"lo_swing_{mode}_v"] = abs(measure.tone(time, drive, LO_FREQ, *WINDOW))
+        figures[f"lo_swing_{mode}_v"] = abs(measure.tone(time, drive, LO_FREQ, *SHORT_WINDOW))
         level = (columns["v(xdut.qbp)"] + columns["v(xdut.qbn)"]) / 2
-        figures[f"quad_base_drop_{mode}_v"] = window_mean(time, columns["v(vcc)"] - level, *WINDOW)
-        figures[f"power_{mode}_mw"] = 1e3 * window_mean(time, -columns["i(vcc)"] * columns["v(vcc)"], *WINDOW)
+        figures[f"quad_base_drop_{mode}_v"] = window_mean(time, columns["v(vcc)"] - level, *SHORT_WINDOW)
+        figures[f"power_{mode}_mw"] = 1e3 * window_mean(time, -columns["i(vcc)"] * columns["v(vcc)"], *SHORT_WINDOW)
         pair = [collector_current(instance) for device in ("buffer.q1", "buffer.q2") for instance in DEVICES[device][0]]
-        figures[f"lo_tail_{mode}_ma"] = 1e3 * sum(window_mean(time, columns[name], *WINDOW) for name in pair)
+        figures[f"lo_tail_{mode}_ma"] = 1e3 * sum(window_mean(time, columns[name], *SHORT_WINDOW) for name in pair)
     figures["cg_min_db"] = min(figures["cg_lp_db"], figures["cg_hl_db"])
     for name, value in figures.items():
         report(name, value)
 
 
-def grid_tones(columns, window, highest):
-    """The 50 MHz bins that the IF source drives, with their available power."""
+def grid_tones(columns, window, highest, grid=GRID):
+    """The bins of the grid that the IF source drives, with their available power."""
     found = {}
-    for step in range(1, round(highest / GRID) + 1):
-        freq = step * GRID
+    for step in range(1, round(highest / grid) + 1):
+        freq = step * grid
         found[freq] = source_dbm(columns, "v(ifa)", "v(ifb)", freq, window)
     loudest = max(found.values())
     return {freq: level for freq, level in found.items() if level > loudest - 30}
 
 
-def if_response(folder):
-    figures = {}
+def band_gains(folder):
+    """Gain at every IF tone of the band runs and the band edge, in each mode."""
     bands = mode_files(folder, "if_band")
-    thirds = mode_files(folder, "if_3g75")
+    edges = mode_files(folder, "if_1g25")
+    curves = {}
     for mode, columns in bands.items():
 
-        # gain at every driven bin
-        tones = grid_tones(columns, GRID_WINDOW, 4e9)
+        # every driven bin of the multitone
+        tones = grid_tones(columns, BAND_WINDOW, 4e9, BAND_GRID)
         print(f"{mode}: {len(tones)} IF tones from {min(tones) / 1e9:g} to {max(tones) / 1e9:g} GHz")
-        if not {*BAND, REJECT[0]} <= set(tones):
-            raise measure.MeasureError(f"the IF multitone lacks {BAND} or {REJECT[0]}")
-        freqs = np.array(sorted(tones))
-        gains = np.array([measure.conversion_gain_db(output_dbm(columns, LO_FREQ + freq, GRID_WINDOW), tones[freq]) for freq in freqs])
+        if not {BAND[0], REJECT[0]} <= set(tones) or BAND[1] in tones:
+            raise measure.MeasureError(f"the IF multitone lacks {BAND[0]} or {REJECT[0]}, or holds {BAND[1]}")
+        gains = {freq: measure.conversion_gain_db(output_dbm(columns, LO_FREQ + freq, BAND_WINDOW), level) for freq, level in tones.items()}
+
+        # the band edge alone
+        gains[BAND[1]] = gain_db(edges[mode], BAND[1], SHORT_WINDOW)
+        freqs = np.array(sorted(gains))
+        curves[mode] = (freqs, np.array([gains[freq] for freq in freqs]))
+    return curves
+
+
+def if_response(folder):
+    figures = {}
+    thirds = mode_files(folder, "if_3g75")
+    for mode, (freqs, gains) in band_gains(folder).items():
         for freq, gain in zip(freqs, gains):
             print(f"{mode}: {freq / 1e9:5.2f} GHz  {gain:7.3f} dB")
 
@@ -170,7 +194,7 @@ def if_response(folder):
         figures[f"flatness_{mode}_db"] = measure.flatness_db(freqs, gains, *BAND)
         figures[f"rise_{mode}_db"] = measure.largest_rise_db(freqs, gains, *BAND)
         figures[f"reject_2g5_{mode}_db"] = measure.rejection_db(freqs, gains, BAND[1], REJECT[0])
-        third = gain_db(thirds[mode], REJECT[1], WINDOW)
+        third = gain_db(thirds[mode], REJECT[1], SHORT_WINDOW)
         figures[f"reject_3g75_{mode}_db"] = measure.rejection_db([BAND[1], REJECT[1]], [gains[freqs == BAND[1]][0], third], BAND[1], REJECT[1])
 
     # worse mode
@@ -199,7 +223,7 @@ def compression(folder):
 
         # read the drive steps in order
         paths = list(folder.glob(f"*/compression_mode{number}_*.txt"))
-        if len(paths) < 5:
+        if len(paths) < 3:
             raise measure.MeasureError(f"{mode}: only {len(paths)} drive steps in {folder}")
         steps = []
         for path in paths:
@@ -235,8 +259,8 @@ def compression(folder):
 def isolation(folder):
     figures = {}
     for mode, columns in mode_files(folder, "isolation").items():
-        drive = source_dbm(columns, "v(lopa)", "v(lona)", LO_FREQ, SHORT_WINDOW)
-        leak = output_dbm(columns, LO_FREQ, SHORT_WINDOW)
+        drive = source_dbm(columns, "v(lopa)", "v(lona)", LO_FREQ, ISOLATION_WINDOW)
+        leak = output_dbm(columns, LO_FREQ, ISOLATION_WINDOW)
         print(f"{mode}: LO {drive:.2f} dBm available, {leak:.2f} dBm at RFOUT")
         figures[f"lo_iso_{mode}_db"] = drive - leak
     figures["lo_iso_db"] = min(figures.values())

@@ -52,9 +52,9 @@ model:
 model-records: deps layout model
 	$(PYTHON) -m upmixer.records
 
-# block benches at the crossings of the corner ranges, outside CI
+# block benches at the crossings of the corner ranges, outside CI; BENCHES picks some
 crossings: deps layout model
-	$(PYTHON) -m upmixer.crossings
+	$(PYTHON) -m upmixer.crossings $(BENCHES)
 
 # quad conversion gain against LO drive at every corner, outside CI
 quad-drive: deps layout model

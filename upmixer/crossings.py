@@ -16,11 +16,11 @@ OUT = Path("build/crossings")
 TABLE = OUT / "crossings.rst"
 
 CROSSINGS = ("cold_high", "hot_low", "ss_bcs", "ff_wcs")
-BENCHES = ("mode_pin", "powerup", "conversion", "if_response")
+BENCHES = ("mode_pin", "powerup", "conversion", "if_response", "iq_conversion", "iq_compression", "trim", "trim_dac")
 WORKERS = 3
 
-# benches that already run both modes side by side, one ngspice each
-SIDE_BY_SIDE = ("powerup", "if_response")
+# benches that already run their decks side by side, one ngspice each
+SIDE_BY_SIDE = ("powerup", "if_response", "iq_conversion", "iq_compression", "trim")
 
 # signoff sim prints "row NAME, STATUS: ..." for every row it judged
 STATUS = re.compile(r"^row ([\w.+-]+), (met|missed|measured|not measured)\b", re.M)
@@ -132,11 +132,15 @@ def netlists(jobs):
     return " and ".join(sorted(kinds)) or "unknown"
 
 
-def main():
+def main(argv):
     start, version = time.monotonic(), commit()
+    benches = argv[1:] or BENCHES
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        sys.exit(f"usage: python3 -m upmixer.crossings [{' '.join(BENCHES)}]; unknown {' '.join(unknown)}")
     rows = spec_rows(CONFIG)
-    rows_by_bench = {bench: bench_rows(rows, bench) for bench in BENCHES}
-    jobs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    rows_by_bench = {bench: bench_rows(rows, bench) for bench in benches}
+    jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
     print(f"{len(jobs)} runs, at most {WORKERS} ngspice at a time, into {OUT}", flush=True)
 
     # run the side-by-side benches alone, then the rest two at a time
@@ -152,7 +156,7 @@ def main():
     problems += [f"{bench}: no row of {CONFIG} names this bench" for bench, rows in rows_by_bench.items() if not rows]
 
     # write and print the table
-    title = f"Block benches at the crossings, commit {version}, {netlists(jobs)} netlist of upmixer_core"
+    title = f"Block benches at the crossings, commit {version}, {netlists(jobs)} netlists"
     text = list_table(title, rows_by_bench, results)
     (ROOT / TABLE).write_text(text)
     print()
@@ -165,4 +169,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -77,3 +77,12 @@ def test_reach_before_search_fails():
     print("reach asked before the search")
     with pytest.raises(measure.MeasureError, match="has not reached"):
         steps.StepSearch(GRID, -11.5).within_reach()
+
+
+def test_guess_follows_the_corner(monkeypatch):
+    print("first guesses by corner")
+    guesses = {"tt": {0: -10.0}, "slow": {0: -12.0}}
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    assert steps.guess(guesses) == {0: -12.0}
+    monkeypatch.setenv("SIGNOFF_CORNER", "cold_high")
+    assert steps.guess(guesses) == {0: -10.0}

@@ -12,13 +12,13 @@ from . import post, steps
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
-# IF drive grid in dBm, past input P1dB + 3 dB in each mode, and the input P1dB at the typical
-# corner where the step search starts
+# IF drive grid in dBm, past input P1dB + 3 dB in each mode, and the input P1dB of each corner
+# where the step search starts (the typical one elsewhere)
 COMPRESSION_LEVELS = {
     0: (-30, -20, -14, -11, -10, -9, -8, -7, -6, -5, -4),
     1: (-30, -20, -12, -9, -8, -7, -6, -5, -4, -3, -2, -1),
 }
-COMPRESSION_GUESS = {0: -10.8, 1: -7.5}
+COMPRESSION_GUESS = {"tt": {0: -10.8, 1: -7.2}, "slow": {0: -11.9, 1: -7.8}, "fast": {0: -9.8, 1: -6.6}}
 
 # IF response: available power a tone, and each run's tones as (frequency, phase in degrees)
 IF_TONE_DBM = -40
@@ -174,7 +174,7 @@ def compression(folder):
                                       post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW))
         return found
 
-    searches = steps.search(COMPRESSION_LEVELS, COMPRESSION_GUESS, steps_round)
+    searches = steps.search(COMPRESSION_LEVELS, steps.guess(COMPRESSION_GUESS), steps_round)
     for mode, found in searches.items():
         print(f"{post.MODES[mode]}: {len(found.steps)} of {len(COMPRESSION_LEVELS[mode])} drive steps run "
               f"({', '.join(map(str, sorted(found.steps)))} dBm), iP1dB + 3 dB reached at {found.reach} dBm")

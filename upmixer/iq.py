@@ -21,12 +21,12 @@ LO_WINDOW = post.LO_WINDOW
 DRIVE = {"i": ("v(xdut.ilp)", "v(xdut.iln)"), "q": ("v(xdut.qlp)", "v(xdut.qln)")}
 
 # IF drive grid in dBm at each port, past input P1dB + 3 dB in each mode at every corner, and
-# the input P1dB at the typical corner where the step search starts
+# the input P1dB of each corner where the step search starts (the typical one elsewhere)
 COMPRESSION_LEVELS = {
     0: (-30, -13, -11, -10, -9, -8, -7, -6),
     1: (-30, -10, -8, -7, -6, -5, -4, -3, -2),
 }
-COMPRESSION_GUESS = {0: -11.5, 1: -7.5}
+COMPRESSION_GUESS = {"tt": {0: -11.4, 1: -7.9}, "slow": {0: -12.6, 1: -8.7}, "fast": {0: -10.2, 1: -6.9}}
 
 
 # Straight to gmin stepping: a first plain Newton solve can leave the npn13G2 self-heating at NaN
@@ -240,7 +240,7 @@ def compression(folder):
             found.update({(mode, level): compression_step(step_file(folder, mode, MIDDLE, level)) for level in levels})
         return {mode: {level: found[mode, level][:2] for level in levels} for mode, levels in wanted.items()}
 
-    searches = steps.search(COMPRESSION_LEVELS, COMPRESSION_GUESS, steps_round)
+    searches = steps.search(COMPRESSION_LEVELS, steps.guess(COMPRESSION_GUESS), steps_round)
     figures, reaches = {}, {}
     for number, mode in post.MODES.items():
 

@@ -1,5 +1,7 @@
 """Compression drive steps"""
 
+import os
+
 import numpy as np
 
 from .measure import MeasureError, compression_point
@@ -92,6 +94,13 @@ class StepSearch:
         if self.reach is None:
             raise MeasureError("the search has not reached iP1dB + 3 dB yet")
         return [level for level in sorted(self.steps) if level <= self.reach]
+
+
+def guess(guesses, default="tt"):
+    """The first guesses of this run's corner, or the default corner's at a crossing."""
+    corner = os.environ.get("SIGNOFF_CORNER", default)
+    print(f"step search from the input P1dB of {corner if corner in guesses else default}")
+    return guesses.get(corner, guesses[default])
 
 
 def search(grids, guesses, run):

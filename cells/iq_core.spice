@@ -8,19 +8,23 @@
 .include trim_bias.spice
 .include bias.spice
 .include gm_replica.spice
+.include tail_hold.spice
 
-.subckt iq_core vcc vddd gnd iref mode bip bin bqp bqn vbgm lip lin vblo bop bon bct ilp iln qlp qln outp outn
-+ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7
+.subckt iq_core vcc gnd iref mode bip bin bqp bqn vbgm lip lin vblo bop bon bct ilp iln qlp qln outp outn
++ ti0 ti0n ti1 ti1n ti2 ti2n ti3 ti3n ti4 ti4n ti5 ti5n tis1 tis1n tis2 tis2n tis3 tis3n
++ tq0 tq0n tq1 tq1n tq2 tq2n tq3 tq3n tq4 tq4n tq5 tq5n tqs1 tqs1n tqs2 tqs2n tqs3 tqs3n
 
 * I channel
 Xgmi gip gin bip bin mode iref gnd gm_pair
 Xquadi outp outn ilp iln gip gin gnd quad
-Xdaci gip gin ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 vcb vcl vref vddd gnd trim_dac
+Xdaci gip gin ti0 ti0n ti1 ti1n ti2 ti2n ti3 ti3n ti4 ti4n ti5 ti5n tis1 tis1n tis2 tis2n tis3 tis3n
++ vcb vcl vref gnd trim_dac
 
 * Q channel
 Xgmq gqp gqn bqp bqn mode iref gnd gm_pair
 Xquadq outp outn qlp qln gqp gqn gnd quad
-Xdacq gqp gqn tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 vcb vcl vref vddd gnd trim_dac
+Xdacq gqp gqn tq0 tq0n tq1 tq1n tq2 tq2n tq3 tq3n tq4 tq4n tq5 tq5n tqs1 tqs1n tqs2 tqs2n tqs3 tqs3n
++ vcb vcl vref gnd trim_dac
 
 * trim DAC bias, from the IREF diode
 Xdacbias vcb vcl vref iref vcc gnd trim_bias
@@ -35,6 +39,7 @@ Xsplit bop bon bct ilp iln qlp qln gnd quad_split
 Xbias iref mode vbgm vblo tbias vcc gnd bias
 XRVB vcc vblo gnd rsil w=0.5u l=265u  $ 3.7 kohm beside the bias block's 1.37 kohm, VBLO 0.5 V below VCC
 Xreplica vbgm iref mode vcc gnd gm_replica
+Xhold tbias iref vcc gnd tail_hold
 
 * estimated wiring, from the drawn single core's extracted nets
 Xw1 gip gnd cparasitic c=41f

@@ -6,8 +6,9 @@
 .include lo_tank_ct.spice
 .include out_balun_iq.spice
 
-.subckt upmixer_iq ifip ifin ifqp ifqn lop lon rfout iref mode vcc vddd gnd
-+ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7
+.subckt upmixer_iq ifip ifin ifqp ifqn lop lon rfout iref mode vcc gnd
++ ti0 ti0n ti1 ti1n ti2 ti2n ti3 ti3n ti4 ti4n ti5 ti5n tis1 tis1n tis2 tis2n tis3 tis3n
++ tq0 tq0n tq1 tq1n tq2 tq2n tq3 tq3n tq4 tq4n tq5 tq5n tqs1 tqs1n tqs2 tqs2n tqs3 tqs3n
 
 Xifi ifip ifin bip bin vbgm gnd if_network
 Xifq ifqp ifqn bqp bqn vbgm gnd if_network
@@ -16,8 +17,9 @@ Xtankb bop bon bct lo_tank_ct inductance=89p  $ resonates the buffer collectors 
 Xtanki ilp iln lo_tank inductance=37.5p  $ resonates the quad bases, wiring and C2 at 90 GHz
 Xtankq qlp qln lo_tank inductance=37.5p  $ as Xtanki, so both pairs see equal loads
 Xbalun outp outn vcc rfout gnd out_balun_iq
-Xcore vcc vddd gnd iref mode bip bin bqp bqn vbgm lip lin vblo bop bon bct ilp iln qlp qln outp outn
-+ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 iq_core
+Xcore vcc gnd iref mode bip bin bqp bqn vbgm lip lin vblo bop bon bct ilp iln qlp qln outp outn
++ ti0 ti0n ti1 ti1n ti2 ti2n ti3 ti3n ti4 ti4n ti5 ti5n tis1 tis1n tis2 tis2n tis3 tis3n
++ tq0 tq0n tq1 tq1n tq2 tq2n tq3 tq3n tq4 tq4n tq5 tq5n tqs1 tqs1n tqs2 tqs2n tqs3 tqs3n iq_core
 
 * estimated loads of the wires from the core's edge to the lumped networks
 Xw1 ilp gnd cparasitic c=6f

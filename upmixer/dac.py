@@ -1,4 +1,4 @@
-"""Trim DAC bench and its differential nonlinearity"""
+"""Trim DAC bench on the I/Q core"""
 
 import os
 import sys
@@ -7,21 +7,45 @@ from pathlib import Path
 import numpy as np
 
 from . import post
-from .benches import run_ngspice
+from .benches import run_all
+from .iq import slower_homotopy
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = [ROOT / "cells" / "trim_bias.spice", ROOT / "cells" / "trim_dac.spice"]
-BITS = 8
-CODES = 2 ** BITS
+DECK = ROOT / "benches" / "trim_dac.sp"
+OUTPUT = "trim_dac.txt"
+BINARY_BITS = 6
+SEGMENTS = 3
+CODES = 2 ** (BINARY_BITS + 2)
+TOP = CODES - 1
 MIDDLE = CODES // 2
 CHANNELS = ("i", "q")
-OUTPUT = "dac.txt"
 
-# quad emitter level of each corner, from the DAC headroom budget
-LEVELS = {"tt": 1.2, "slow": 1.0, "fast": 1.4}
+# trim register lines of a channel, bit 0 first, then the segments
+LINE_NAMES = (*(str(bit) for bit in range(BINARY_BITS)), *(f"s{segment}" for segment in range(1, SEGMENTS + 1)))
+STEERING = {"i": ("v(ilp)", "v(iln)"), "q": ("v(qlp)", "v(qln)")}
+EMITTERS = {"i": ("v(xcore.gip)", "v(xcore.gin)"), "q": ("v(xcore.gqp)", "v(xcore.gqn)")}
+OUTPUTS = ("i(voutp)", "i(voutn)")
 
-# a code bit is read as set above half the trim supply
-BIT_THRESHOLD = 0.5
+# a line within this share of the trim supply from a rail has settled on a code
+SETTLED = 0.05
+# between these shares a settled code line is neither low nor high
+LOW, HIGH = 0.1, 0.9
+# a steering at this share of the largest is full
+FULL_STEERING = 0.999
+
+# Settled points of the sweep, in order: (I code, Q code, I steering, Q steering).
+# Every I code with Q at code 0, every Q code with I at code 255, then the I quad flipped,
+# then the Q quad flipped as well.
+PLAN = ([(code, 0, 1, 1) for code in range(CODES)]
+        + [(TOP, code, 1, 1) for code in range(1, CODES)]
+        + [(TOP, TOP, -1, 1), (TOP, TOP, -1, -1)])
+
+# With both quads flipped the output must mirror the unflipped one within this share of its
+# level. A mismatch sample's quads do not flip into an exact mirror: on the 20 samples at the
+# typical corner the flipped output moved up to 0.51 % of its level off the mirror, and 0.00 %
+# on the nominal run. That moves a channel's own outputs by a constant, not their steps, so the
+# DNL stays as it is. Quads that do not flip leave the output off the mirror by its whole level.
+MIRROR_SHARE = 0.02
 
 
 class DacError(ValueError):
@@ -50,18 +74,38 @@ def worst_channel(channels):
     return name, found[name]
 
 
-def decode(bits, high):
-    """Codes from bit-source voltages, one row a point and bit 0 first."""
-    levels = np.asarray(bits, dtype=float) / high
-    if np.any((levels > 0.1) & (levels < 0.9)):
-        raise DacError("a code bit sits between the logic levels")
-    return ((levels > BIT_THRESHOLD).astype(int) << np.arange(levels.shape[1])).sum(axis=1)
+def line_columns(channel):
+    """Column names of a channel's true and complement lines."""
+    true = [f"v(t{channel}{name})" for name in LINE_NAMES]
+    return true, [f"v(t{channel}{name}n)" for name in LINE_NAMES]
 
 
-def read_points(path, high, codes=CODES):
-    """Sink currents of every source at every code, as {source: array} in code order.
+def settled(lines, high):
+    """Rows whose every line sits at a rail, one row a point."""
+    levels = np.asarray(lines, dtype=float) / high
+    return np.all((np.abs(levels) < SETTLED) | (np.abs(levels - 1) < SETTLED), axis=1)
 
-    The file is ngspice wrdata output appended once a code, so its header repeats."""
+
+def decode(true, complement, high):
+    """Codes from settled true and complement lines, one row a point, bit 0 first, segments last."""
+    true = np.asarray(true, dtype=float) / high
+    complement = np.asarray(complement, dtype=float) / high
+    if true.ndim != 2 or true.shape[1] != len(LINE_NAMES) or complement.shape != true.shape:
+        raise DacError(f"need {len(LINE_NAMES)} true and complement lines a point")
+    if np.any((true > LOW) & (true < HIGH)) or np.any((complement > LOW) & (complement < HIGH)):
+        raise DacError("a code line sits between the logic levels")
+    set_true, set_complement = true > 0.5, complement > 0.5
+    if np.any(set_true == set_complement):
+        raise DacError("a true line and its complement are at the same level")
+    bits, segments = set_true[:, :BINARY_BITS], set_true[:, BINARY_BITS:]
+    if np.any(segments[:, 1:] > segments[:, :-1]):
+        raise DacError("the segments are not thermometer coded")
+    low = (bits.astype(int) << np.arange(BINARY_BITS)).sum(axis=1)
+    return low + 2 ** BINARY_BITS * segments.sum(axis=1)
+
+
+def read_table(path):
+    """Header and rows of an ngspice wrdata file, whose header may repeat."""
     path = Path(path)
     if not path.is_file():
         raise DacError(f"{path}: no such file")
@@ -79,125 +123,110 @@ def read_points(path, high, codes=CODES):
             data.append([float(field) for field in row])
         except ValueError:
             raise DacError(f"{path}:{number}: non-numeric field") from None
-    if len(data) != codes:
-        raise DacError(f"{path}: {len(data)} points, {codes} codes expected")
+    if not data:
+        raise DacError(f"{path}: no points")
     data = np.array(data)
     if not np.all(np.isfinite(data)):
         raise DacError(f"{path}: NaN or infinite value")
+    return header, data
 
-    # the points must step through every code in order
-    names = [f"v(bs{bit})" for bit in range(BITS)]
-    if not set(names) <= set(header):
-        raise DacError(f"{path}: no code bit columns v(bs0) to v(bs{BITS - 1})")
-    found = decode(data[:, [header.index(name) for name in names]], high)
-    if not np.array_equal(found, np.arange(codes)):
-        raise DacError(f"{path}: the points do not step through codes 0 to {codes - 1} in order")
 
-    # a source's current flows into the DAC, so the DAC sinks its negative
-    currents = {}
+def read_points(path, high):
+    """Each channel's own output, its sum and its emitter levels at every code.
+
+    The sweep's settled points must follow PLAN exactly. A channel's own output is its quad's
+    share of outp minus outn, found from the points where its quad's steering is flipped."""
+    header, data = read_table(path)
+    names = [*OUTPUTS, *(name for pair in STEERING.values() for name in pair), *(name for pair in EMITTERS.values() for name in pair)]
     for channel in CHANNELS:
-        for side in "pn":
-            column = f"i(v{channel}{side})"
-            if column not in header:
-                raise DacError(f"{path}: no column {column}")
-            currents[f"{channel}{side}"] = -data[:, header.index(column)]
-    return currents
+        true, complement = line_columns(channel)
+        names += true + complement
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise DacError(f"{path}: no column {', '.join(missing)}")
+    column = {name: data[:, header.index(name)] for name in names}
+
+    # settled points: every line at a rail and both quads fully steered
+    steering = {channel: column[plus] - column[minus] for channel, (plus, minus) in STEERING.items()}
+    full = max(np.max(np.abs(value)) for value in steering.values())
+    if not full > 0:
+        raise DacError(f"{path}: the quads are not steered")
+    keep = np.ones(len(data), dtype=bool)
+    for channel in CHANNELS:
+        true, complement = line_columns(channel)
+        keep &= settled(np.column_stack([column[name] for name in true + complement]), high)
+        keep &= np.abs(steering[channel]) >= FULL_STEERING * full
+
+    # the settled points must step through the plan in order
+    codes = {}
+    for channel in CHANNELS:
+        true, complement = line_columns(channel)
+        codes[channel] = decode(np.column_stack([column[name][keep] for name in true]),
+                                np.column_stack([column[name][keep] for name in complement]), high)
+    found = list(zip(codes["i"], codes["q"], *(np.sign(steering[channel][keep]).astype(int) for channel in CHANNELS)))
+    if found != PLAN:
+        at = next((number for number, (got, want) in enumerate(zip(found, PLAN)) if got != want), min(len(found), len(PLAN)))
+        raise DacError(f"{path}: {len(found)} settled points against {len(PLAN)} planned, first difference at point {at}")
+
+    # own outputs from the flips
+    difference = column[OUTPUTS[0]][keep] - column[OUTPUTS[1]][keep]
+    total = column[OUTPUTS[0]][keep] + column[OUTPUTS[1]][keep]
+    sweeps = {"i": slice(0, CODES), "q": slice(TOP, TOP + CODES)}
+    both, flipped_i, flipped_both = difference[TOP + TOP], difference[TOP + TOP + 1], difference[TOP + TOP + 2]
+    own_i_top = (both - flipped_i) / 2
+    own = {"i": difference[sweeps["i"]] - difference[TOP] + own_i_top, "q": difference[sweeps["q"]] - own_i_top}
+    mirror = (both + flipped_both) / 2
+    if not abs(mirror) <= MIRROR_SHARE * abs(both):
+        raise DacError(f"{path}: with both quads flipped the output moves {mirror * 1e6:.3f} uA off the mirror of the unflipped one")
+
+    return {channel: {
+        "own": own[channel],
+        "total": total[sweeps[channel]],
+        "emitter": np.minimum(*(column[name][keep][sweeps[channel]] for name in EMITTERS[channel])),
+    } for channel in CHANNELS}
 
 
-def channel_figures(channel, plus, minus):
-    """Full scale, step, middle code, sum movement and DNL of one channel."""
-    difference = plus - minus
-    total = plus + minus
-    step = (difference[-1] - difference[0]) / (len(difference) - 1)
-    return difference, {
-        f"full_scale_{channel}_ma": difference[-1] * 1e3,
-        f"full_scale_neg_{channel}_ma": difference[0] * 1e3,
+def channel_figures(channel, own, total, emitter):
+    """Full scale, step, middle code, sum movement, emitter level and DNL of one channel."""
+    step = (own[-1] - own[0]) / (len(own) - 1)
+    return {
+        f"full_scale_{channel}_ma": own[-1] * 1e3,
+        f"full_scale_neg_{channel}_ma": own[0] * 1e3,
         f"step_{channel}_ua": step * 1e6,
-        f"middle_{channel}_ua": difference[MIDDLE] * 1e6,
-        f"sum_{channel}_ma": total.mean() * 1e3,
+        f"middle_{channel}_ua": own[MIDDLE] * 1e6,
         f"sum_change_{channel}_ua": np.ptp(total) * 1e6,
-        f"dnl_{channel}_lsb": dnl_lsb(difference),
+        f"emitter_level_{channel}_v": float(np.min(emitter)),
+        f"dnl_{channel}_lsb": dnl_lsb(own),
     }
 
 
-def deck(level, vddd):
-    sides = "\n".join(f"V{channel}{side} c{side}{channel} 0 {level}" for channel in CHANNELS for side in "pn")
-    sources = "\n".join(f"VB{bit} bs{bit} 0 0\nRB{bit}I bs{bit} t{bit}i 100\nRB{bit}Q bs{bit} t{bit}q 100" for bit in range(BITS))
-    pins = " ".join(f"t{bit}{{channel}}" for bit in range(BITS))
-    dacs = "\n".join(f"XDAC{channel.upper()} cp{channel} cn{channel} {pins.format(channel=channel)} vcb vcl vref vddd 0 trim_dac" for channel in CHANNELS)
-    setting = "\n".join(f"  alter vb{bit} dc = vddd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))" for bit in range(BITS))
-    vectors = " ".join([*(f"v(bs{bit})" for bit in range(BITS)), *(f"i(v{channel}{side})" for channel in CHANNELS for side in "pn")])
-    includes = "\n".join(f".include {cell}" for cell in CELLS)
-    return f"""* trim DAC pair at every code, quad emitters at {level} V
-
-.include {os.environ["SIGNOFF_HEADER"]}
-{includes}
-
-* supplies
-VCC vcc 0 {{vdd}}
-VDDD vddd 0 {{vddd}}
-
-* IREF diode fed by a 100 uA source of 1 Mohm, set for 100 uA at 1.06 V
-IREF 0 kgate 101.06u
-RIREF kgate 0 1meg
-XMR kgate kgate 0 0 sg13_hv_nmos w=10u l=1u ng=1
-
-* quad emitter nodes
-{sides}
-
-* code bits, one source a bit for both channels
-{sources}
-
-* the shared bias and both DACs
-XBIAS vcb vcl vref kgate vcc 0 trim_bias
-{dacs}
-
-* Solve each code from scratch by gmin stepping: a DC sweep or an operating point that starts
-* from the last code fails on every logic edge with these models and costs more.
-.option noopiter gminfactor=2 gmin=1e-10
-
-.control
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-let vddd = {vddd}
-let code = 0
-while code < {CODES}
-{setting}
-  op
-  wrdata {OUTPUT} {vectors}
-  destroy all
-  let code = code + 1
-end
-rusage totiter
-rusage time
-.endc
-
-.end
-"""
+def deck():
+    """The bench deck with the corner's header and the core's netlist."""
+    text = DECK.read_text()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        include = f".include ${name}\n"
+        if include not in text:
+            raise DacError(f"{DECK}: no '.include ${name}' line")
+        text = text.replace(include, f".include {os.environ[name]}\n")
+    return text
 
 
-def bench(folder, corner, vddd):
-    if corner not in LEVELS:
-        raise DacError(f"no quad emitter level for corner {corner!r}")
-    level = LEVELS[corner]
-    run = folder / "dac"
-    (run / OUTPUT).unlink(missing_ok=True)
-    run_ngspice(run, f"trim_dac at {level} V", deck(level, vddd), [OUTPUT])
-    currents = read_points(run / OUTPUT, vddd)
+def bench(folder, vddd):
+    run_all(folder, [("dac", deck(), [OUTPUT])], workers=1, fallback=slower_homotopy)
+    points = read_points(folder / "dac" / OUTPUT, vddd)
 
     # both channels, then the worse
-    figures, channels = {}, {}
+    figures = {}
     for channel in CHANNELS:
-        channels[channel], found = channel_figures(channel, currents[f"{channel}p"], currents[f"{channel}n"])
+        found = channel_figures(channel, **points[channel])
         print(f"{channel}: full scale {found[f'full_scale_{channel}_ma']:.4f} and {found[f'full_scale_neg_{channel}_ma']:.4f} mA, "
               f"step {found[f'step_{channel}_ua']:.3f} uA, middle code {found[f'middle_{channel}_ua']:.3f} uA, "
-              f"sum {found[f'sum_{channel}_ma']:.4f} mA moving {found[f'sum_change_{channel}_ua']:.3f} uA, "
+              f"sum moving {found[f'sum_change_{channel}_ua']:.3f} uA, quad emitters at {found[f'emitter_level_{channel}_v']:.4f} V or more, "
               f"DNL {found[f'dnl_{channel}_lsb']:.4f} LSB")
         figures |= found
-    name, value = worst_channel(channels)
-    print(f"largest |DNL| {value:.4f} LSB in channel {name}, quad emitters at {level} V")
-    figures["emitter_level_v"] = level
+    name, value = worst_channel({channel: points[channel]["own"] for channel in CHANNELS})
+    figures["emitter_level_v"] = min(figures[f"emitter_level_{channel}_v"] for channel in CHANNELS)
+    print(f"largest |DNL| {value:.4f} LSB in channel {name}, lowest quad emitter {figures['emitter_level_v']:.4f} V")
     figures["dnl_lsb"] = value
     for name, value in figures.items():
         post.report(name, value)
@@ -207,7 +236,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] != "trim_dac":
         sys.exit("usage: python3 -m upmixer.dac trim_dac")
     try:
-        bench(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDDD"]))
+        bench(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDDD"]))
     except (DacError, RuntimeError) as error:
         sys.exit(f"trim_dac: {error}")
 

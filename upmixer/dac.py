@@ -6,12 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post
+from . import decks, post
 from .benches import run_all
 from .iq import slower_homotopy
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "trim_dac.sp"
 OUTPUT = "trim_dac.txt"
 BINARY_BITS = 6
 SEGMENTS = 3
@@ -200,19 +198,8 @@ def channel_figures(channel, own, total, emitter):
     }
 
 
-def deck():
-    """The bench deck with the corner's header and the core's netlist."""
-    text = DECK.read_text()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        include = f".include ${name}\n"
-        if include not in text:
-            raise DacError(f"{DECK}: no '.include ${name}' line")
-        text = text.replace(include, f".include {os.environ[name]}\n")
-    return text
-
-
 def bench(folder, vddd):
-    run_all(folder, [("dac", deck(), [OUTPUT])], workers=1, fallback=slower_homotopy)
+    run_all(folder, [("dac", decks.copy("trim_dac"), [OUTPUT])], workers=1, fallback=slower_homotopy)
     points = read_points(folder / "dac" / OUTPUT, vddd)
 
     # both channels, then the worse
@@ -237,7 +224,7 @@ def main(argv):
         sys.exit("usage: python3 -m upmixer.dac trim_dac")
     try:
         bench(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDDD"]))
-    except (DacError, RuntimeError) as error:
+    except (DacError, decks.DeckError, RuntimeError) as error:
         sys.exit(f"trim_dac: {error}")
 
 

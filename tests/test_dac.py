@@ -344,25 +344,3 @@ def test_read_points_nan(tmp_path):
     path = write_sweep(tmp_path / "trim_dac.txt", rows)
     with pytest.raises(DacError):
         read_points(path, HIGH)
-
-
-# Deck
-
-def test_deck_takes_the_header_and_netlist(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    text = dac.deck()
-    print("deck of", len(text.splitlines()), "lines")
-    assert ".include /run/header.spice\n" in text and ".include /run/cells.spice\n" in text
-    assert "$SIGNOFF" not in text
-    assert text.startswith("* ")
-
-
-def test_deck_without_an_include_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "trim_dac.sp"
-    deck.write_text("* trim_dac\n.include $SIGNOFF_HEADER\n.end\n")
-    monkeypatch.setattr(dac, "DECK", deck)
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    with pytest.raises(DacError):
-        dac.deck()

@@ -61,3 +61,11 @@ def test_limits_read_through_both_includes():
     assert names == ["mode_low", "mode_open", "mode_high"]
     assert limit({"min": 14}) == "at least 14"
     assert limit({"min": 2, "stretch": True}) == "at least 2 (stretch)"
+
+
+def test_mismatch_rows_stay_out_of_the_crossings():
+    rows = spec_rows(CONFIG)
+    names = [row["name"] for row in bench_rows(rows, "trim_dac")]
+    print("trim_dac rows at the crossings:", names)
+    assert "iq_dac_dnl" in names
+    assert "iq_dac_dnl_mismatch" not in names

@@ -16,11 +16,11 @@ OUT = Path("build/crossings")
 TABLE = OUT / "crossings.rst"
 
 CROSSINGS = ("cold_high", "hot_low", "ss_bcs", "ff_wcs")
-BENCHES = ("mode_pin", "powerup", "conversion", "if_response", "iq_conversion", "iq_compression", "trim", "trim_dac")
+BENCHES = ("mode_pin", "powerup", "conversion", "if_response", "iq_conversion", "iq_compression", "trim", "trim_dac", "iq_powerup")
 WORKERS = 3
 
 # benches that already run their decks side by side, one ngspice each
-SIDE_BY_SIDE = ("powerup", "if_response", "iq_conversion", "iq_compression", "trim")
+SIDE_BY_SIDE = ("powerup", "if_response", "iq_conversion", "iq_compression", "trim", "iq_powerup")
 
 # signoff sim prints "row NAME, STATUS: ..." for every row it judged
 STATUS = re.compile(r"^row ([\w.+-]+), (met|missed|measured|not measured)\b", re.M)
@@ -37,7 +37,8 @@ def spec_rows(path):
 
 
 def bench_rows(rows, bench):
-    return [row for row in rows if row["figure"].rpartition(".")[0] == bench]
+    """The bench's rows, less those judged on mismatch samples, which no crossing runs."""
+    return [row for row in rows if row["figure"].rpartition(".")[0] == bench and "samples" not in row]
 
 
 def limit(row):
@@ -96,7 +97,8 @@ def list_table(title, rows_by_bench, results, crossings=CROSSINGS):
 
 def run(bench, crossing, names):
     folder = OUT / f"{bench}_{crossing}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--out", str(folder)]
+    # The mismatch rows hold at the typical corner, so a crossing runs none of its samples.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "--out", str(folder)]
     print(f"start {bench} at {crossing}", flush=True)
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -156,7 +158,7 @@ def main(argv):
     problems += [f"{bench}: no row of {CONFIG} names this bench" for bench, rows in rows_by_bench.items() if not rows]
 
     # write and print the table
-    title = f"Block benches at the crossings, commit {version}, {netlists(jobs)} netlists"
+    title = f"Block benches at the crossings, commit {version}, {netlists(jobs)} netlists, no mismatch samples"
     text = list_table(title, rows_by_bench, results)
     (ROOT / TABLE).write_text(text)
     print()

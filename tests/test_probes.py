@@ -38,10 +38,20 @@ def test_every_quad_switch_has_its_nets():
 def test_decks_save_every_probe(monkeypatch):
     monkeypatch.setitem(os.environ, "SIGNOFF_HEADER", "header.spice")
     monkeypatch.setitem(os.environ, "SIGNOFF_NETLIST", "cells.spice")
-    _, compression = benches.compression_deck(1, [-30, -7])
-    _, powerup = benches.powerup_deck(0)
-    for node in post.probe_nodes():
-        assert node in compression and node in powerup
-    for current in post.probe_currents():
-        assert current in powerup
-    assert ".param mode_high=1" in compression
+    _, compression, _ = benches.compression_run(1, -7)
+    _, powerup, _ = benches.powerup_runs()[0]
+    saved = {name: probes(text) for name, text in (("compression", compression), ("powerup", powerup))}
+    print({name: len(columns) for name, columns in saved.items()})
+    assert set(post.probe_nodes()) | {"v(rfout)", "v(ifa)", "v(ifb)"} == saved["compression"]
+    assert set(post.probe_nodes()) | set(post.probe_currents()) | {"v(vcc)", "i(vcc)"} == saved["powerup"]
+    assert ".param mode_high=1 pif=-7" in compression
+
+
+def probes(text):
+    """The vectors of a deck's probe list, which it saves and writes."""
+    found = re.search(r"^set probes = \((.*?) \)$", text, re.M | re.S)
+    assert found, "no probe list"
+    words = found.group(1).replace("\n+", " ").split()
+    assert len(words) == len(set(words))
+    assert "save $probes" in text and re.search(r"^\s*wrdata \S+ \$probes$", text, re.M)
+    return set(words)

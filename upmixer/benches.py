@@ -7,10 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import post, steps
-
-ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "benches" / "fixture.spice"
+from . import decks, post, steps
 
 # IF drive grid in dBm, past input P1dB + 3 dB in each mode, and the input P1dB of each corner
 # where the step search starts (the typical one elsewhere)
@@ -20,32 +17,13 @@ COMPRESSION_LEVELS = {
 }
 COMPRESSION_GUESS = {"tt": {0: -10.8, 1: -7.2}, "slow": {0: -11.9, 1: -7.8}, "fast": {0: -9.8, 1: -6.6}}
 
-# IF response: available power a tone, and each run's tones as (frequency, phase in degrees)
-IF_TONE_DBM = -40
-IF_BAND_TONES = ((0.1e9, 0), (0.2e9, 37), (0.3e9, 148), (0.4e9, 333), (0.5e9, 232), (0.6e9, 205), (0.7e9, 252),
-                 (0.8e9, 13), (0.9e9, 208), (1.0e9, 117), (1.1e9, 100), (1.2e9, 157), (2.5e9, 288))
-
-# The 1.25 GHz band edge and the 3.75 GHz tone run alone: the edge is off the band's 100 MHz
-# grid, and the third harmonic of 1.25 GHz lands on 3.75 GHz.
-IF_RUNS = {
-    "band": (IF_BAND_TONES, post.BAND_WINDOW[1]),
-    "1g25": (((post.BAND[1], 0),), post.SHORT_WINDOW[1]),
-    "3g75": (((post.REJECT[1], 0),), post.SHORT_WINDOW[1]),
-}
-
-
-def opening(title, mode, params):
-    return f"""* {title}, mode {mode}
-
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {FIXTURE}
-.param mode_high={mode} {params}
-"""
+# The 1.25 GHz band edge and the 3.75 GHz tone run alone, apart from the band's 13 tones: the
+# edge is off the band's 100 MHz grid, and the third harmonic of 1.25 GHz lands on 3.75 GHz.
+IF_TONES = {"1g25": post.BAND[1], "3g75": post.REJECT[1]}
 
 
 def drive_steps(levels, stop, stem, vectors):
-    """Control section that steps the IF drive and writes one file a step."""
+    """Control section that steps the IF drive and writes one file a step (for the model bench)."""
     steps = " ".join(str(level) for level in levels)
     return f""".control
 set wr_singlescale
@@ -62,114 +40,40 @@ end
 """
 
 
-def compression_deck(mode, levels):
-    nodes = " ".join(["v(rfout)", "v(ifa)", "v(ifb)", *post.probe_nodes()])
-    outputs = [f"compression_mode{mode}_{level}.txt" for level in levels]
-    return outputs, opening("compression", mode, "pif=-30") + f"""
-* IF tone, EMF for pif available
-.param aif={{sqrt(800*1e-3*pow(10, pif/10))}}
-VIF ifa ifb SIN(0 {{aif}} 1.25G)
-
-* a control-section save is lost at reset
-.save {nodes}
-
-{drive_steps(levels, f"{post.COMPRESSION_WINDOW[1]:.4g}", f"compression_mode{mode}", nodes)}
-.end
-"""
-
-
-def if_response_deck(run, mode):
-    tones, stop = IF_RUNS[run]
-    nets = ["ifa", *(f"ifs{number}" for number in range(1, len(tones))), "ifb"]
-    sources = "\n".join(f"VIF{number} {nets[number - 1]} {nets[number]} SIN(0 {{atone}} {freq / 1e9:g}G 0 0 {phase})"
-                        for number, (freq, phase) in enumerate(tones, start=1))
-
-    # write the waveforms to the bench folder, where post.if_response and the plots read them
-    output = f"../if_{run}_mode{mode}.txt"
-    return [output], opening(f"if_response, {run} run", mode, f"ptone={IF_TONE_DBM}") + f"""
-* IF tones in series, fixed phases to keep the crest low
-.param atone={{sqrt(800*1e-3*pow(10, ptone/10))}}
-{sources}
-
-.save v(rfout) v(ifa) v(ifb)
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.25p {stop * 1e9:g}n 0 0.25p
-wrdata {output} v(rfout) v(ifa) v(ifb)
-.endc
-
-.end
-"""
-
-
-def powerup_deck(mode):
-    vectors = " ".join(["v(vcc)", "i(vcc)", *post.probe_nodes(), *post.probe_currents()])
-    outputs = [f"powerup_case{case}.txt" for case in range(len(post.POWERUP_CASES))]
-    return outputs, opening("powerup", mode, "plo=-300 ramp=1 iref_amps=0 iref_on=1 iref_delay=0") + f"""
-* silent IF source
-VIF ifa ifb 0
-
-* the bench reference ramps with the supply, comes 1 us late, or never
-IREFBENCH 0 iref PWL(0 0 {{iref_delay+1n}} 0 {{iref_delay+100n}} {{100u*iref_on}})
-
-* a control-section save is lost at reset
-.save {vectors}
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach case 0 1 2
-  if $case = 0
-    alterparam iref_on=1
-    alterparam iref_delay=0
-  end
-  if $case = 1
-    alterparam iref_on=0
-    alterparam iref_delay=0
-  end
-  if $case = 2
-    alterparam iref_on=1
-    alterparam iref_delay=1u
-  end
-  reset
-  tran 1n 2.5u
-  set name = powerup_case{{$case}}.txt
-  wrdata $name {vectors}
-  destroy all
-end
-.endc
-
-.end
-"""
-
-
-def mode_runs(deck):
-    """One run a mode, as (folder, deck text, outputs)."""
-    return [as_run(f"mode{mode}", *deck(mode)) for mode in post.MODES]
+def compression_run(mode, level):
+    """One drive step as (folder, deck text, outputs)."""
+    return f"mode{mode}_{level}", decks.copy("compression", mode_high=mode, pif=level), [f"compression_mode{mode}_{level}.txt"]
 
 
 def if_response_runs():
-    """One run a mode and IF run, the long ones first."""
-    return [as_run(f"if_{run}_mode{mode}", *if_response_deck(run, mode)) for run in IF_RUNS for mode in post.MODES]
+    """One run a mode for the band and for each lone tone, the long ones first.
+
+    The waveforms go to the bench folder, where post.if_response and the plots read them."""
+    runs = [(f"if_band_mode{mode}", decks.copy("if_response_band", mode_high=mode), [f"../if_band_mode{mode}.txt"])
+            for mode in post.MODES]
+    for tone, freq in IF_TONES.items():
+        runs += [(f"if_{tone}_mode{mode}", decks.copy("if_response_tone", mode_high=mode, ftone=freq), [f"../if_{tone}_mode{mode}.txt"])
+                 for mode in post.MODES]
+    return runs
 
 
-def as_run(name, outputs, text):
-    return name, text, outputs
+def powerup_runs():
+    """One run a mode, each stepping through the IREF cases."""
+    outputs = [f"powerup_case{case}.txt" for case in range(len(post.POWERUP_CASES))]
+    return [(f"mode{mode}", decks.copy("powerup", mode_high=mode), outputs) for mode in post.MODES]
 
 
 def compression(folder):
     """Only the drive steps that the figures read, one process a step, then every figure."""
 
     def steps_round(wanted):
-        runs = [as_run(f"mode{mode}_{level}", *compression_deck(mode, [level])) for mode, levels in wanted.items() for level in levels]
-        run_all(folder, runs)
+        run_all(folder, [compression_run(mode, level) for mode, levels in wanted.items() for level in levels])
         found = {}
         for mode, levels in wanted.items():
             found[mode] = {}
             for level in levels:
-                columns = post.read_with_ground(folder / f"mode{mode}_{level}" / f"compression_mode{mode}_{level}.txt")
+                name, _, outputs = compression_run(mode, level)
+                columns = post.read_with_ground(folder / name / outputs[0])
                 found[mode][level] = (post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.COMPRESSION_WINDOW),
                                       post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW))
         return found
@@ -191,7 +95,7 @@ def runs_then_post(runs, read):
 BENCHES = {
     "compression": compression,
     "if_response": runs_then_post(if_response_runs, post.if_response),
-    "powerup": runs_then_post(lambda: mode_runs(powerup_deck), post.powerup),
+    "powerup": runs_then_post(powerup_runs, post.powerup),
 }
 
 

@@ -6,11 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post, steps
+from . import decks, measure, post, steps
 from .benches import run_all
-
-ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "benches" / "fixture_iq.spice"
 
 MIDDLE = (128, 128)
 FULL_SCALE = {"plus": (255, 255), "minus": (0, 0)}
@@ -47,42 +44,13 @@ def run(folder, runs):
     run_all(folder, runs, fallback=slower_homotopy)
 
 
-def opening(title, mode, params=""):
-    return f"""* {title}, mode {mode}
-
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {FIXTURE}
-.param mode_high={mode} pif=-30 {params}
-
-{HOMOTOPY}
-"""
-
-
-IF_SOURCES = """
-* IF tones in quadrature with Q leading I, EMF for pif available at each port
-.param aif={sqrt(800*1e-3*pow(10, pif/10))}
-VIFI ifia ifib SIN(0 {aif} 1.25G 0 0 0)
-VIFQ ifqa ifqb SIN(0 {aif} 1.25G 0 0 90)
-"""
+def copy(deck, name, output, **params):
+    """A run of benches/DECK.sp as (folder name, deck text, outputs)."""
+    return name, decks.copy(deck, **params), [output]
 
 
 def code_tag(codes):
     return f"{codes[0]}_{codes[1]}"
-
-
-def code_runs(codes, stop, stem, vectors, levels=(None,)):
-    """Control section that runs each code pair, and each drive level, and writes one file a run."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for pair in codes:
-        for level in levels:
-            name = f"{stem}_{code_tag(pair)}" + ("" if level is None else f"_{level}")
-            lines += [f"alterparam ti={pair[0]}", f"alterparam tq={pair[1]}"]
-            if level is not None:
-                lines.append(f"alterparam pif={level}")
-            lines += ["reset", f"tran 0.25p {stop} 0 0.25p", f"wrdata {name}.txt {vectors}", "destroy all"]
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
 
 
 def is_sample():
@@ -92,22 +60,22 @@ def is_sample():
 
 # Conversion
 
-CONVERSION_VECTORS = " ".join(["v(rfout)", "v(ifia)", "v(ifib)", "v(vcc)", "i(vcc)", "v(vddd)", "i(vddd)", *DRIVE["i"], *DRIVE["q"]])
+CONVERSION_OUTPUT = "conversion.txt"
+
+
+def conversion_name(mode, codes):
+    return f"conversion_mode{mode}_{code_tag(codes)}"
 
 
 def conversion_runs(full_scale):
-    runs = []
-    for mode in post.MODES:
-        codes = [MIDDLE, *FULL_SCALE.values()] if full_scale else [MIDDLE]
-        text = opening("I/Q conversion", mode) + IF_SOURCES + f"""
-* a control-section save is lost at reset
-.save {CONVERSION_VECTORS}
+    """One process a mode and code pair."""
+    codes = [MIDDLE, *FULL_SCALE.values()] if full_scale else [MIDDLE]
+    return [copy("iq_conversion", conversion_name(mode, pair), CONVERSION_OUTPUT, mode_high=mode, ti=pair[0], tq=pair[1])
+            for mode in post.MODES for pair in codes]
 
-{code_runs(codes, "2.4n", f"conversion_mode{mode}", CONVERSION_VECTORS)}
-.end
-"""
-        runs.append((f"conversion_mode{mode}", text, [f"conversion_mode{mode}_{code_tag(pair)}.txt" for pair in codes]))
-    return runs
+
+def conversion_file(folder, mode, codes):
+    return folder / conversion_name(mode, codes) / CONVERSION_OUTPUT
 
 
 def conversion_figures(columns):
@@ -134,13 +102,13 @@ def conversion(folder):
 
     figures = {}
     for number, mode in post.MODES.items():
-        middle = conversion_figures(post.read_with_ground(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(MIDDLE)}.txt"))
+        middle = conversion_figures(post.read_with_ground(conversion_file(folder, number, MIDDLE)))
         print(f"{mode}: upper {middle['usb_db']:.2f} dB, lower {middle['lsb_db']:.2f} dB, image {middle['image_db']:.2f} dB, "
               f"quad drive I {middle['drive_i_v']:.3f} V, Q {middle['drive_q_v']:.3f} V")
         figures |= {with_mode(name, mode): value for name, value in middle.items()}
         if full_scale:
             for sign, codes in FULL_SCALE.items():
-                steered = conversion_figures(post.read_with_ground(folder / f"conversion_mode{number}" / f"conversion_mode{number}_{code_tag(codes)}.txt"))
+                steered = conversion_figures(post.read_with_ground(conversion_file(folder, number, codes)))
                 print(f"{mode}: trim at full scale {sign}, upper {steered['usb_db']:.2f} dB, image {steered['image_db']:.2f} dB")
                 figures[f"image_fs_{sign}_{mode}_db"] = steered["image_db"]
 
@@ -189,36 +157,21 @@ def transistors():
     return pairs
 
 
-def probe_nodes():
-    return sorted({column for pair in transistors().values() for column in pair if column != "0"})
-
-
-def compression_stem(mode):
-    return f"compression_mode{mode}"
+COMPRESSION_OUTPUT = "compression.txt"
 
 
 def step_name(mode, codes, level):
-    """A drive step's folder and, with .txt, its output, as code_runs names it."""
-    return f"{compression_stem(mode)}_{code_tag(codes)}_{level}"
+    return f"compression_mode{mode}_{code_tag(codes)}_{level}"
 
 
 def compression_runs(mode, codes, level):
     """One process a drive step, with the trim at the given code pair."""
-    vectors = " ".join(["v(rfout)", "v(ifia)", "v(ifib)", *probe_nodes()])
-    name = step_name(mode, codes, level)
-    text = opening("I/Q compression", mode) + IF_SOURCES + f"""
-* a control-section save is lost at reset
-.save {vectors}
-
-{code_runs([codes], f"{post.COMPRESSION_WINDOW[1]:.4g}", compression_stem(mode), vectors, [level])}
-.end
-"""
-    return name, text, [f"{name}.txt"]
+    return copy("iq_compression", step_name(mode, codes, level), COMPRESSION_OUTPUT,
+                mode_high=mode, pif=level, ti=codes[0], tq=codes[1], stop=post.COMPRESSION_WINDOW[1])
 
 
 def step_file(folder, mode, codes, level):
-    name = step_name(mode, codes, level)
-    return folder / name / f"{name}.txt"
+    return folder / step_name(mode, codes, level) / COMPRESSION_OUTPUT
 
 
 def compression_step(path):
@@ -284,42 +237,23 @@ def compression(folder):
 # Trim search
 
 TRIM_STEP = 127
-
-# With the IF silent the step sits at its limit, so a 0.5 ps limit takes a quarter off each run,
-# and moves the leak by a vector about 92 dB below the LO port (design notes, Floor of the trimmed
-# figures)
-TRIM_STEP_LIMIT = "0.5p"
 DRIFT_TEMPS = (-40, 85)
-TRIM_VECTORS = "v(rfout) v(lopa) v(lona) v(xdut.vbgm)"
+TRIM_OUTPUT = "trim.txt"
 
 
-def trim_deck(mode, runs):
-    """One process that runs (name, codes, temperature) in turn, with the IF silent."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for name, codes, temp in runs:
-        lines += [f"alterparam ti={codes[0]}", f"alterparam tq={codes[1]}", "reset"]
-
-        # a reset restores the deck's temperature
-        if temp is not None:
-            lines.append(f"option temp={temp}")
-        lines += [f"tran {TRIM_STEP_LIMIT} {post.LO_STOP:.4g} 0 {TRIM_STEP_LIMIT}", f"wrdata {name}.txt {TRIM_VECTORS}", "destroy all"]
-    lines.append(".endc")
-    return opening("I/Q LO feedthrough", mode) + f"""
-* silent IF sources
-VIFI ifia ifib 0
-VIFQ ifqa ifqb 0
-
-* a control-section save is lost at reset
-.save {TRIM_VECTORS}
-
-""" + "\n".join(lines) + "\n.end\n"
+def trim_run(mode, name, codes, temp):
+    """A search run at the corner's temperature, or a drift run at its own."""
+    params = {"mode_high": mode, "ti": codes[0], "tq": codes[1], "stop": post.LO_STOP}
+    if temp is None:
+        return copy("trim", name, TRIM_OUTPUT, **params)
+    return copy("trim_drift", name, TRIM_OUTPUT, temperature=temp, **params)
 
 
-def trim_stage(folder, stage, plans):
-    """Run each mode's list of (name, codes, temperature) as one process, and read every run."""
-    runs = [(f"{stage}_mode{mode}", trim_deck(mode, plan), [f"{name}.txt" for name, _, _ in plan]) for mode, plan in plans.items() if plan]
+def trim_stage(folder, plans):
+    """Run each mode's (name, codes, temperature) side by side, one process a run, and read every run."""
+    runs = [trim_run(mode, name, codes, temp) for mode, plan in plans.items() for name, codes, temp in plan]
     run(folder, runs)
-    return {name: post.read_with_ground(folder / f"{stage}_mode{mode}" / f"{name}.txt") for mode, plan in plans.items() for name, _, _ in plan}
+    return {name: post.read_with_ground(folder / name / TRIM_OUTPUT) for name, _, _ in runs}
 
 
 def leak(columns):
@@ -346,7 +280,7 @@ def trim(folder):
 
     # middle code and one step on each axis
     axes = {"middle": MIDDLE, "step_i": (MIDDLE[0] + TRIM_STEP, MIDDLE[1]), "step_q": (MIDDLE[0], MIDDLE[1] + TRIM_STEP)}
-    runs = trim_stage(folder, "axes", {mode: [(f"{name}_mode{mode}", codes, None) for name, codes in axes.items()] for mode in modes})
+    runs = trim_stage(folder, {mode: [(f"{name}_mode{mode}", codes, None) for name, codes in axes.items()] for mode in modes})
     found, port = {}, {}
     for mode in modes:
         phasors = {name: measured(runs, f"{name}_mode{mode}", mode)[0] for name in axes}
@@ -368,7 +302,7 @@ def trim(folder):
         return
 
     # solved code, then one Newton step from it with the same matrix
-    runs = trim_stage(folder, "solved", {mode: [(f"solved_mode{mode}", found[mode]["codes"], None)] for mode in modes})
+    runs = trim_stage(folder, {mode: [(f"solved_mode{mode}", found[mode]["codes"], None)] for mode in modes})
     newton = {}
     for mode in modes:
         phasor, isolation = measured(runs, f"solved_mode{mode}", mode)
@@ -376,7 +310,7 @@ def trim(folder):
         newton[mode] = measure.trim_codes(found[mode]["codes"], measure.trim_offset(found[mode]["matrix"], phasor))
         print(f"{post.MODES[mode]}: code {found[mode]['codes']} gives {isolation:.2f} dB, Newton step to {newton[mode]}")
     plans = {mode: [(f"newton_mode{mode}", newton[mode], None)] if newton[mode] != found[mode]["codes"] else [] for mode in modes}
-    runs = trim_stage(folder, "newton", plans)
+    runs = trim_stage(folder, plans)
     for mode in modes:
         if plans[mode]:
             found[mode]["tried"].append((measured(runs, f"newton_mode{mode}", mode)[1], newton[mode]))
@@ -391,7 +325,7 @@ def trim(folder):
             raise measure.MeasureError(f"{post.MODES[mode]}: runs of one sample disagree on VBGM by {spread:.3g} V, so they drew different mismatch")
 
     # kept codes at both ends of the temperature range
-    runs = trim_stage(folder, "drift", {mode: [(f"drift_mode{mode}_{temp}", found[mode]["kept"], temp) for temp in DRIFT_TEMPS] for mode in modes})
+    runs = trim_stage(folder, {mode: [(f"drift_mode{mode}_{temp}", found[mode]["kept"], temp) for temp in DRIFT_TEMPS] for mode in modes})
     for mode in modes:
         for temp in DRIFT_TEMPS:
             phasor, drift_port, _ = leak(runs[f"drift_mode{mode}_{temp}"])

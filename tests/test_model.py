@@ -1,11 +1,13 @@
 """Model fit tests on synthetic responses of known answer"""
 
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from upmixer import model
+from upmixer import decks, model, modelbench
 from upmixer.measure import MeasureError
 
 FREQS = np.geomspace(0.1e9, 4e9, 60)
@@ -160,3 +162,140 @@ def test_read_network(tmp_path):
         path.write_text(text)
         with pytest.raises(MeasureError):
             read_network(path)
+
+
+# Bench decks
+
+COMPILED_DECKS = ("model_compiled_tones", "model_sweep", "model_filter_grid")
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+
+
+def deck_lines(name):
+    """Lines of a bench deck with its continuation lines joined."""
+    lines = []
+    for line in (decks.BENCHES / f"{name}.sp").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def test_tone_params_silence_the_sources_left_over():
+    two = modelbench.tone_params([(0.5e9, -30), (2.5e9, -20)], 2)
+    one = modelbench.tone_params([(1.25e9, -30)], 2)
+    silent = modelbench.tone_params([], 1)
+    print("two tones:", two)
+    print("one tone:", one)
+    print("silent:", silent)
+    assert two == {"freq1": 0.5e9, "emf1": model.emf_from_dbm(-30), "freq2": 2.5e9, "emf2": model.emf_from_dbm(-20)}
+    assert one["freq1"] == 1.25e9 and one["emf1"] == model.emf_from_dbm(-30) and one["emf2"] == 0.0
+    assert silent == {"freq1": modelbench.FIT_FREQ, "emf1": 0.0}
+    with pytest.raises(ValueError):
+        modelbench.tone_params([(0.5e9, -30)] * 2, 1)
+
+
+def test_card_params_carry_the_digits_of_the_card():
+    card = model.Card(**{**dict(CARD.items()), "f_if": 1.703114567e9, "leak_lp": 2.94472449e-4})
+    params = modelbench.card_params(card)
+    print("deck parameters:", params)
+    assert list(params) == [name for name, _ in card.items()]
+    written = dict(word.split("=") for word in card.model_line().split()[3:])
+    assert {name: float(decks.value_text(value)) for name, value in params.items()} == {name: float(value) for name, value in written.items()}
+    assert params["f_if"] == 1.70311e9
+
+
+@pytest.mark.parametrize("name", COMPILED_DECKS)
+def test_compiled_decks_set_every_card_parameter(name):
+    lines = deck_lines(name)
+    card = [line for line in lines if line.startswith(".model mixer upmixer_va ")]
+    print(name, card)
+    assert len(card) == 1
+    assert card[0].split()[3:] == [f"{field}={{{field}}}" for field, _ in CARD.items()]
+    params = {word.split("=")[0] for line in lines if line.startswith(".param ") for word in line.split()[1:]}
+    assert {field for field, _ in CARD.items()} <= params
+
+    # the compiled model stands in for the transistors
+    assert ".include $SIGNOFF_HEADER" in lines and ".include $SIGNOFF_NETLIST" not in lines
+
+
+def test_transistor_decks_take_the_corner_netlist(corner):
+    runs = modelbench.network_runs() + modelbench.gain_runs(1) + modelbench.compare_runs()
+    print(len(runs), "transistor runs:", ", ".join(name for name, _, _ in runs))
+    assert len(runs) == 2 + 1 + len(modelbench.FIT_LEVELS[1]) + 2 * len(modelbench.COMPARE_RUNS)
+    for name, text, outputs in runs:
+        assert ".include /run/header.spice\n.include /run/cells.spice\n" in text, name
+        assert "$SIGNOFF" not in text and "NDUT" not in text, name
+        assert outputs == [modelbench.NETWORK_OUTPUT if name.startswith("network") else modelbench.TONE_OUTPUT]
+    texts = {name: text for name, text, _ in runs}
+
+    # a gain step and the leak run have one source, the two-tone comparison two
+    assert texts["gain_mode1_-9"].startswith("* model_one_tone: ")
+    assert ".param mode_high=1 plo=3 stop=1.8e-09\n" in texts["gain_mode1_-9"]
+    assert f".param freq1=1000000000 emf1={decks.value_text(model.emf_from_dbm(-9))}\n" in texts["gain_mode1_-9"]
+    assert ".param freq1=1000000000 emf1=0\n" in texts["leak_mode1"] and "stop=9.35e-10" in texts["leak_mode1"]
+    assert texts["transistors_0g5_2g5_mode0"].startswith("* model_two_tones: ")
+    assert "VIF2 ifs1 ifb" in texts["transistors_0g5_2g5_mode0"] and "VIF2" not in texts["transistors_1g25_mode0"]
+
+
+def test_model_runs_carry_the_card(corner):
+    runs = modelbench.compare_runs(CARD) + modelbench.model_compression_runs(CARD)
+    print(len(runs), "model runs:", ", ".join(name for name, _, _ in runs))
+    card_line = ".param r_if=110 v_ifcm=1 h_if=0.9 f_if=1700000000 q_if=0.65\n"
+    for name, text, _ in runs:
+        assert name.startswith("model_")
+        assert ".include /run/header.spice\n" in text and "/run/cells.spice" not in text, name
+        assert card_line in text, name
+
+    # one sweep a mode over every drive step
+    sweeps = {name: (text, outputs) for name, text, outputs in runs if name.startswith("model_compression")}
+    assert sorted(sweeps) == ["model_compression_mode0", "model_compression_mode1"]
+    text, outputs = sweeps["model_compression_mode1"]
+    assert ".param pif=-30 pif_first=-30 pif_last=2 pif_step=1\n" in text
+    assert outputs == [f"compression_{level}.txt" for level in modelbench.MODEL_LEVELS]
+
+
+def test_grid_deck_holds_the_grid():
+    sources = [line.split(maxsplit=3) for line in deck_lines("model_filter_grid") if line.startswith("VIF")]
+    print(len(sources), "grid sources")
+
+    # sources in series from ifa to ifb
+    nets = [source[1:3] for source in sources]
+    assert nets[0][0] == "ifa" and nets[-1][1] == "ifb"
+    assert all(left[1] == right[0] for left, right in zip(nets, nets[1:]))
+
+    # every grid tone but the one apart, each at the grid EMF in Newman's phase of the whole grid
+    count = len(modelbench.GRID_TONES)
+    expected = [(freq, modelbench.newman_phase(number, count)) for number, freq in enumerate(modelbench.GRID_TONES)
+                if freq != modelbench.GRID_APART]
+    found = [re.fullmatch(r"SIN\(0 \{emf\} (\S+) 0 0 (\S+)\)", source[3]).groups() for source in sources]
+    assert [(float(freq), float(phase)) for freq, phase in found] == [(freq, float(f"{phase:.4g}")) for freq, phase in expected]
+    default = next(line for line in deck_lines("model_filter_grid") if line.startswith(".param mode_high"))
+    assert f"emf={model.emf_from_dbm(modelbench.GRID_DBM):.6g}" in default
+
+
+def test_sweep_control_writes_each_step(tmp_path):
+    """The sweep deck's own control section on a divider, to check its step files and drives."""
+    text = (decks.BENCHES / "model_sweep.sp").read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    (tmp_path / "sweep.sp").write_text(
+        "* sweep control on a divider\n"
+        ".param stop=2n pif=-30 pif_first=-3 pif_last=-1 pif_step=1\n"
+        ".csparam stop={stop}\n.csparam pif_first={pif_first}\n.csparam pif_last={pif_last}\n.csparam pif_step={pif_step}\n"
+        ".param aif={sqrt(800*1e-3*pow(10, pif/10))}\n"
+        "VIF ifa ifb SIN(0 {aif} 1.25g)\nVB ifb 0 0\nR1 ifa rfout 50\nR2 rfout 0 50\n"
+        ".save v(rfout) v(ifa) v(ifb)\n" + control + "\n.end\n")
+    print("running the sweep control in", tmp_path)
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, check=True, capture_output=True)
+
+    for level in (-3, -2, -1):
+        columns = modelbench.tone_columns(tmp_path / f"compression_{level}.txt")
+        peak = np.max(np.abs(columns["v(ifa)"]))
+        print(f"{level} dBm: EMF peak {peak:.5f} V")
+        assert peak == pytest.approx(model.emf_from_dbm(level), rel=1e-3)
+    assert sorted(path.name for path in tmp_path.glob("compression_*.txt")) == [f"compression_{level}.txt" for level in (-1, -2, -3)]

@@ -6,19 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, measure, model, post
-from .benches import drive_steps
+from . import benches, decks, measure, model, post
 
-ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "benches" / "fixture.spice"
-SOURCES = ROOT / "benches" / "sources.spice"
 MODES = post.MODES
 WORKERS = 3
+
+# deck outputs
+TONE_OUTPUT = "tones.txt"
+NETWORK_OUTPUT = "network.txt"
+GRID_OUTPUT = "grid.txt"
 
 # fit: IF network by AC, gain and compression at 1 GHz IF, LO leak with the IF silent
 FIT_FREQ = 1.0e9
 FIT_LEVELS = {0: (-30, -13, -11, -9, -7), 1: (-30, -9, -7, -5, -3)}
-NETWORK_SWEEP = "dec 40 10meg 5g"
 NETWORK_BAND = (0.1e9, 4e9)
 
 # comparison at IF frequencies that the fit leaves out
@@ -33,12 +33,13 @@ SHORT_WINDOW = post.SHORT_WINDOW
 FIT_WINDOW = (0.8e-9, 1.8e-9)
 EDGE_WINDOW = post.COMPRESSION_WINDOW
 
-# model compression at 1.25 GHz IF
+# model compression at 1.25 GHz IF, in even steps
 MODEL_LEVELS = tuple(range(-30, 3))
 
 # model IF response on the 50 MHz grid, 3.75 GHz alone
 GRID_DBM = -50
 GRID_TONES = tuple(step * post.GRID for step in range(1, 81))
+GRID_APART = 3.75e9
 
 
 def newman_phase(number, count):
@@ -50,18 +51,8 @@ def tag(freq):
     return f"{freq / 1e9:g}".replace(".", "g") if freq % 1e9 else f"{freq / 1e9:g}g"
 
 
-# Decks
-
-def circuit(card):
-    """Transistors through signoff's netlist, or the compiled model on the same sources."""
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n"
-    if card is None:
-        return header + f".include {os.environ['SIGNOFF_NETLIST']}\n.include {FIXTURE}\n"
-    return header + f".include {SOURCES}\n\nNDUT ifp ifn lop lon rfout iref mode vcc 0 mixer\n{card.model_line()}"
-
-
 def if_sources(tones):
-    """IF tones in series between ifa and ifb, each with its EMF for the given available power."""
+    """IF tones in series between ifa and ifb, each with its EMF for the given available power, for the model records."""
     if not tones:
         return "VIF ifa ifb 0\n"
     lines = []
@@ -72,61 +63,37 @@ def if_sources(tones):
     return "\n".join(lines) + "\n"
 
 
-def tone_deck(title, mode, tones, stop, output, card=None, plo=3):
-    vectors = "v(rfout) v(ifa) v(ifb) v(ifp) v(ifn) v(lopa) v(lona) v(lop) v(lon) i(vcc) v(iref)"
-    return f"""* {title}, mode {mode}
+# Deck parameters
 
-{circuit(card)}.param mode_high={mode} plo={plo}
-
-{if_sources(tones)}
-.save {vectors}
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.25p {stop:.4g} 0 0.25p
-wrdata {output} {vectors}
-.endc
-
-.end
-"""
+def tone_params(tones, sources):
+    """Frequency and EMF of each IF source in series, a source left over at zero EMF."""
+    if len(tones) > sources:
+        raise ValueError(f"{len(tones)} tones for {sources} sources")
+    params = {}
+    for number in range(1, sources + 1):
+        freq, dbm = tones[number - 1] if number <= len(tones) else (FIT_FREQ, None)
+        params[f"freq{number}"] = freq
+        params[f"emf{number}"] = 0.0 if dbm is None else model.emf_from_dbm(dbm)
+    return params
 
 
-def network_deck(mode, output):
-    return f"""* IF network response, mode {mode}
-
-{circuit(None)}.param mode_high={mode} plo=-300
-
-* unit EMF across the 100 ohm source
-VIF ifa ifb DC 0 AC 1
-
-.control
-set wr_singlescale
-set wr_vecnames
-ac {NETWORK_SWEEP}
-let base = mag(v(xdut.bgp) - v(xdut.bgn))
-let port = mag(v(ifp) - v(ifn))
-wrdata {output} base port
-.endc
-
-.end
-"""
+def card_params(card):
+    """The card as deck parameters, in the digits of its .model line so that every run uses the card on record."""
+    return {name: float(f"{value:.6g}") for name, value in card.items()}
 
 
-def sweep_deck(title, mode, levels, freq, stop, stem, card):
-    """One model deck that steps the IF drive."""
-    vectors = "v(rfout) v(ifa) v(ifb)"
-    return f"""* {title}, mode {mode}
+def tone_run(name, mode, tones, stop, card=None):
+    """A tone run on the transistors or, given a card, on the compiled model.
 
-{circuit(card)}.param mode_high={mode} plo=3 pif=-30
-.param aif={{sqrt(800*1e-3*pow(10, pif/10))}}
-VIF ifa ifb SIN(0 {{aif}} {freq:.6g})
-
-.save {vectors}
-
-{drive_steps(levels, f"{stop:.4g}", stem, vectors)}
-.end
-"""
+    The transistors take a deck with one source for one tone or none, because a second source
+    in series, even at zero EMF, costs them about a fifth more CPU time."""
+    if card is not None:
+        deck, params = "model_compiled_tones", tone_params(tones, 2) | card_params(card)
+    elif len(tones) <= 1:
+        deck, params = "model_one_tone", tone_params(tones, 1)
+    else:
+        deck, params = "model_two_tones", tone_params(tones, 2)
+    return name, decks.copy(deck, mode_high=mode, stop=stop, **params), [TONE_OUTPUT]
 
 
 # Runs
@@ -153,13 +120,13 @@ def read_network(path):
 
 # Fit
 
-def network_runs(folder):
-    return [(f"network_mode{mode}", network_deck(mode, f"network_mode{mode}.txt"), [f"network_mode{mode}.txt"]) for mode in MODES]
+def network_runs():
+    return [(f"network_mode{mode}", decks.copy("model_network", mode_high=mode), [NETWORK_OUTPUT]) for mode in MODES]
 
 
 def network_run(folder):
     """Both modes' IF network responses, averaged, off the comparison frequencies."""
-    responses = [read_network(folder / f"network_mode{mode}" / f"network_mode{mode}.txt") for mode in MODES]
+    responses = [read_network(folder / f"network_mode{mode}" / NETWORK_OUTPUT) for mode in MODES]
     freqs = responses[0][0]
     if any(len(response[0]) != len(freqs) or np.any(response[0] != freqs) for response in responses):
         raise measure.MeasureError("the two modes' AC sweeps differ in frequency")
@@ -195,20 +162,18 @@ def amplitude(columns, positive, negative, freq, window):
     return abs(measure.tone(columns["time"], values, freq, *window))
 
 
-def gain_runs(folder, mode):
-    runs = [(f"leak_mode{mode}", tone_deck("LO leakage", mode, [], post.ISOLATION_STOP, "leak.txt"), ["leak.txt"])]
-    for level in FIT_LEVELS[mode]:
-        name = f"gain_mode{mode}_{level}"
-        runs.append((name, tone_deck(f"gain at {level} dBm", mode, [(FIT_FREQ, level, 0)], FIT_WINDOW[1], "gain.txt"), ["gain.txt"]))
+def gain_runs(mode):
+    runs = [tone_run(f"leak_mode{mode}", mode, [], post.ISOLATION_STOP)]
+    runs += [tone_run(f"gain_mode{mode}_{level}", mode, [(FIT_FREQ, level)], FIT_WINDOW[1]) for level in FIT_LEVELS[mode]]
     return runs
 
 
 def read_mode(folder, mode):
     """One mode's gain steps, LO leak, supply current and IREF voltage."""
-    leak = tone_columns(folder / f"leak_mode{mode}" / "leak.txt")
+    leak = tone_columns(folder / f"leak_mode{mode}" / TONE_OUTPUT)
     steps = []
     for level in FIT_LEVELS[mode]:
-        columns = tone_columns(folder / f"gain_mode{mode}_{level}" / "gain.txt")
+        columns = tone_columns(folder / f"gain_mode{mode}_{level}" / TONE_OUTPUT)
         steps.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", FIT_FREQ, FIT_WINDOW),
                       post.output_dbm(columns, post.LO_FREQ + FIT_FREQ, FIT_WINDOW), columns))
     steps.sort(key=lambda step: step[0])
@@ -235,9 +200,8 @@ def compare_runs(card=None):
     runs = []
     for mode in MODES:
         for name, freqs in COMPARE_RUNS.items():
-            tones = [(freq, COMPARE_DBM, 0) for freq in freqs]
             stop = LONG_WINDOW[1] if name != "1g25" else EDGE_WINDOW[1]
-            runs.append((f"{label}_{name}_mode{mode}", tone_deck(f"{label} at {name}", mode, tones, stop, "compare.txt", card), ["compare.txt"]))
+            runs.append(tone_run(f"{label}_{name}_mode{mode}", mode, [(freq, COMPARE_DBM) for freq in freqs], stop, card))
     return runs
 
 
@@ -246,7 +210,7 @@ def compare_gains(folder, label):
     gains = {}
     for mode in MODES:
         for name, freqs in COMPARE_RUNS.items():
-            columns = tone_columns(folder / f"{label}_{name}_mode{mode}" / "compare.txt")
+            columns = tone_columns(folder / f"{label}_{name}_mode{mode}" / TONE_OUTPUT)
             window = EDGE_WINDOW if name == "1g25" else LONG_WINDOW
             for freq in freqs:
                 gains[MODES[mode], freq] = post.gain_db(columns, freq, window)
@@ -256,11 +220,12 @@ def compare_gains(folder, label):
 # Model figures
 
 def model_compression_runs(card):
-    runs = []
-    for mode in MODES:
-        outputs = [f"compression_{level}.txt" for level in MODEL_LEVELS]
-        runs.append((f"model_compression_mode{mode}", sweep_deck("model compression", mode, MODEL_LEVELS, post.IF_FREQ, SHORT_WINDOW[1], "compression", card), outputs))
-    return runs
+    """One process a mode, which steps the drive over MODEL_LEVELS."""
+    levels = {"pif_first": MODEL_LEVELS[0], "pif_last": MODEL_LEVELS[-1], "pif_step": MODEL_LEVELS[1] - MODEL_LEVELS[0]}
+    outputs = [f"compression_{level}.txt" for level in MODEL_LEVELS]
+    return [(f"model_compression_mode{mode}",
+             decks.copy("model_sweep", mode_high=mode, stop=SHORT_WINDOW[1], freq=post.IF_FREQ, **levels, **card_params(card)),
+             outputs) for mode in MODES]
 
 
 def compression_curve(paths):
@@ -297,9 +262,9 @@ def print_card(card, folder):
 
 def model_bench(folder):
     # transistor runs for the fit and the comparison
-    runs = network_runs(folder)
+    runs = network_runs()
     for mode in MODES:
-        runs += gain_runs(folder, mode)
+        runs += gain_runs(mode)
     runs += compare_runs()
     run_all(folder, runs)
 
@@ -331,7 +296,7 @@ def model_bench(folder):
 
 def filter_bench(folder):
     """The model's IF response with only its low-pass fitted, since the rows are gain ratios."""
-    run_all(folder, network_runs(folder))
+    run_all(folder, network_runs())
     network = network_run(folder)
     port, _ = model.fit_filter(network)
     card = model.Card(**port, v_ifcm=1.0, g_lp=1.0, vsat_lp=10.0, g_hl=1.0, vsat_hl=10.0, r_lo=100.0, v_knee=model.KNEE_VOLTS,
@@ -341,17 +306,14 @@ def filter_bench(folder):
     post.report("fit_q_if", card.q_if)
 
     # the 50 MHz grid with 3.75 GHz apart
-    tones = [(freq, GRID_DBM, newman_phase(number, len(GRID_TONES))) for number, freq in enumerate(GRID_TONES)]
-    band = [tone for tone in tones if tone[0] != 3.75e9]
-    third = [(3.75e9, GRID_DBM, 0)]
-    run_all(folder, [("model_grid", tone_deck("model IF response", 0, band, post.GRID_WINDOW[1], "grid.txt", card), ["grid.txt"]),
-                     ("model_3g75", tone_deck("model at 3.75 GHz", 0, third, SHORT_WINDOW[1], "third.txt", card), ["third.txt"])])
+    grid = decks.copy("model_filter_grid", stop=post.GRID_WINDOW[1], emf=model.emf_from_dbm(GRID_DBM), **card_params(card))
+    run_all(folder, [("model_grid", grid, [GRID_OUTPUT]), tone_run("model_3g75", 0, [(GRID_APART, GRID_DBM)], SHORT_WINDOW[1], card)])
 
     # rows as the transistor IF response reads them
-    columns = tone_columns(folder / "model_grid" / "grid.txt")
-    freqs = np.array(sorted(freq for freq, _, _ in band))
+    columns = tone_columns(folder / "model_grid" / GRID_OUTPUT)
+    freqs = np.array([freq for freq in GRID_TONES if freq != GRID_APART])
     gains = np.array([post.gain_db(columns, freq, post.GRID_WINDOW) for freq in freqs])
-    third_gain = post.gain_db(tone_columns(folder / "model_3g75" / "third.txt"), 3.75e9, SHORT_WINDOW)
+    third_gain = post.gain_db(tone_columns(folder / "model_3g75" / TONE_OUTPUT), GRID_APART, SHORT_WINDOW)
     at_band_edge = gains[np.isclose(freqs, post.BAND[1])][0]
     figures = {
         "flatness_db": measure.flatness_db(freqs, gains, *post.BAND),

@@ -1,7 +1,7 @@
 * I/Q mixer core
 
 .include gm_pair.spice
-.include quad.spice
+.include quad_iq.spice
 .include lo_buffer_iq.spice
 .include quad_split.spice
 .include trim_dac.spice
@@ -16,13 +16,13 @@
 
 * I channel
 Xgmi gip gin bip bin mode iref gnd gm_pair
-Xquadi outp outn ilp iln gip gin gnd quad
+Xquadi outp outn ilp iln gip gin gnd quad_iq
 Xdaci gip gin ti0 ti0n ti1 ti1n ti2 ti2n ti3 ti3n ti4 ti4n ti5 ti5n tis1 tis1n tis2 tis2n tis3 tis3n
 + vcb vcl vref gnd trim_dac
 
 * Q channel
 Xgmq gqp gqn bqp bqn mode iref gnd gm_pair
-Xquadq outp outn qlp qln gqp gqn gnd quad
+Xquadq outp outn qlp qln gqp gqn gnd quad_iq
 Xdacq gqp gqn tq0 tq0n tq1 tq1n tq2 tq2n tq3 tq3n tq4 tq4n tq5 tq5n tqs1 tqs1n tqs2 tqs2n tqs3 tqs3n
 + vcb vcl vref gnd trim_dac
 

@@ -18,7 +18,7 @@ A double-balanced active mixer: a degenerated gm pair, a Gilbert quad, a limitin
 
 ## I/Q up-converter (`upmixer_iq`)
 
-An image-reject up-converter built from the same blocks. Two channels, each an IF network, a gm pair and a quad, share one LO buffer through a two-stage RC polyphase split, and their quads join at one balun, so the upper sidebands add and the lower sidebands cancel. Drive the Q port 90 degrees ahead of the I port (Q = sin(wt + 90), I = sin(wt)) for the upper sideband. A current-steering trim DAC per channel steers a constant current between its quad's emitter nodes, so the two 8-bit codes TI and TQ (offset binary, 128 the middle code, 1.2 V CMOS from VDDD) move the LO feedthrough along the two LO axes and cancel it. The core `iq_core` is a schematic with estimated wire loads until it is drawn.
+An image-reject up-converter built from the same blocks. Two channels, each an IF network, a gm pair and a quad, share one LO buffer through a two-stage RC polyphase split, and their quads join at one balun, so the upper sidebands add and the lower sidebands cancel. Drive the Q port 90 degrees ahead of the I port (Q = sin(wt + 90), I = sin(wt)) for the upper sideband. A current-steering trim DAC per channel steers a constant current between its quad's emitter nodes, so the two 8-bit codes TI and TQ (offset binary, 128 the middle code) move the LO feedthrough along the two LO axes and cancel it. The trim register drives each code into the core as six binary bits and three thermometer segments, each a true and a complement line at 1.2 V CMOS from VDDD, so the DACs hold no logic. The core `iq_core` is a schematic with estimated wire loads until it is drawn.
 
 ```
  IFIP/IFIN --if_network-- gm_pair --(trim_dac I)-- quad I --+
@@ -28,7 +28,7 @@ An image-reject up-converter built from the same blocks. Two channels, each an I
                                        +-- lo_tank_ct (centre tap feeds the buffer)
  IREF, MODE -- bias, gm_replica -- VBGM (both IF networks), VBLO, tail, keep-alive
  IREF -- trim_bias -- cascode gates and unit reference of both DACs
- TI[7:0], TQ[7:0], VDDD -- trim_dac I, trim_dac Q
+ TI and TQ lines (true and complement) -- trim_dac I, trim_dac Q
 ```
 
 ## Results
@@ -122,8 +122,11 @@ The I/Q up-converter has the same LO, RFOUT, IREF, MODE and supply ports, and th
 | Port | Direction | Level | Note |
 |---|---|---|---|
 | IFIP, IFIN, IFQP, IFQN | input | as IFP and IFN | two 100 ohm differential sources, Q 90 degrees ahead of I for the upper sideband |
-| TI[7:0], TQ[7:0] | input | 1.2 V CMOS | trim codes, offset binary, 128 the middle code |
-| VDDD | supply | 1.08 to 1.32 V | trim inputs' supply, before or after VCC |
+| TI0, TI0N to TI5, TI5N | input | 1.2 V CMOS from VDDD | bits 0 to 5 of TI as true and complement lines, 1 to 32 units |
+| TIS1, TIS1N to TIS3, TIS3N | input | 1.2 V CMOS from VDDD | thermometer segments of TI (bits 6 and 7), 64 units each, segment n on from code 64n |
+| TQ0, TQ0N to TQS3, TQS3N | input | 1.2 V CMOS from VDDD | the same lines for TQ |
+
+VDDD (1.08 to 1.32 V) is the trim register's supply and may come before or after VCC. It does not enter the core, and with IREF absent either DAC carries under 1 uA whatever its lines.
 
 ## Repository
 

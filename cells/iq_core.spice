@@ -39,7 +39,7 @@ Xsplit bop bon bct ilp iln qlp qln gnd quad_split
 Xbias iref mode vbgm vblo tbias vcc gnd bias
 XRVB vcc vblo gnd rsil w=0.5u l=265u  $ 3.7 kohm beside the bias block's 1.37 kohm, VBLO 0.5 V below VCC
 Xreplica vbgm iref mode vcc gnd gm_replica
-Xhold tbias iref vcc gnd tail_hold
+Xhold tbias vbgm iref vcc gnd tail_hold
 
 * estimated wiring, from the drawn single core's extracted nets
 Xw1 gip gnd cparasitic c=41f

@@ -768,6 +768,470 @@ runs again with the trim at full scale of either sign. Each step is now
 a process of its own, so no corner of ``iq_compression`` waits on one long
 process.
 
+Compression steps searched from the input P1dB
+----------------------------------------------
+
+The compression figures read only four steps of each mode's drive grid:
+the lowest, the two grid steps either side of the 1 dB drop, and the first
+step at or past input P1dB + 3 dB, where V_CE peaks because it grows with
+drive. Both compression benches now run those steps, one process a step,
+starting from the input P1dB that each locked corner gave before
+(``upmixer/steps.py``), and walk the grid only where a guess was wrong. A
+crossing starts from the typical corner's input P1dB. ``signoff sim
+signoff/upmixer.toml compression --corner tt`` on the extracted core ran
+8 processes instead of 23 and gave the same high-linearity OP1dB
+(-1.0116 dBm), step (4.7958 dB) and largest V_CE (1.5159 V) to every
+printed digit. ``iq_compression`` on the schematic gave 2.712 dBm of
+high-linearity OP1dB at tt, 1.6516 dBm at slow (1.6542 dBm with the whole
+grid) and 3.4262 dBm at fast (3.4289 dBm).
+
+LO runs read over 12 periods
+----------------------------
+
+An LO leak with the IF silent settles within a few LO periods once the
+buffer's tank has rung up, so the isolation runs need not last 2.4 ns.
+The single mixer's ``isolation`` deck now ends at 0.935 ns and reads
+(0.8, 0.933) ns, twelve LO periods. On the 20 locked samples (extracted
+core, typical corner) that read lies within 0.018 dB of the one over
+(0.8, 2.4) ns, and the worst sample (sample 18) gave 28.6334 dB against
+28.631 dB. Windows starting earlier did not hold: (0.2, 0.333) ns moved a
+sample by up to -0.32 dB and (0.6, 0.733) ns by -0.061 dB, so the single
+mixer's leak has not settled there.
+
+The I/Q trim runs start from the operating point of their trim codes and
+read (0.2, 0.333) ns, so each run ends at 0.335 ns instead of 0.5 ns. A
+leak read there differs from the read over (0.2, 0.5) ns by a vector
+127 dB below the LO port (schematic, typical corner, one sample, solved
+codes). The operating point costs 0.39 s of such a run, the transient
+12.3 s at 0.5 ns.
+
+Floor of the trimmed figures
+----------------------------
+
+With the IF silent the time step of a trim run sits at its limit, so a
+0.5 ps limit instead of 0.25 ps takes a quarter off each run (1728 time
+points against 2008, 7.87 s against 10.75 s of analysis for one run) and
+moves the leak by a vector about 92 dB below the LO port.
+
+The floor run took the three samples with the worst trimmed isolation
+(samples 3, 4 and 10) and the three with the worst drift (samples 1, 15
+and 8) of ``signoff sim signoff/upmixer.toml trim --corner tt`` at commit
+467cbae (schematic), and ran each kept-code and drift run again from the
+same deck with ``reltol=1e-5`` and a 0.25 ps step, read by the bench's own
+functions. Two more runs of three of the samples separate the two
+settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample and figure
+     - reltol 1e-4, 0.5 ps (the bench)
+     - reltol 1e-4, 0.25 ps
+     - reltol 1e-5, 0.5 ps
+     - reltol 1e-5, 0.25 ps (floor)
+   * - 3, trimmed
+     - 62.075 dB
+     - 61.783 dB
+     - 61.744 dB
+     - 61.721 dB
+   * - 4, trimmed
+     - 63.439 dB
+     - not run
+     - not run
+     - 63.433 dB
+   * - 10, trimmed
+     - 63.800 dB
+     - 64.167 dB
+     - 64.420 dB
+     - 64.443 dB
+   * - 1, drift
+     - 51.309 dB
+     - not run
+     - not run
+     - 51.202 dB
+   * - 15, drift
+     - 51.391 dB
+     - not run
+     - not run
+     - 51.108 dB
+   * - 8, drift
+     - 51.666 dB
+     - 51.526 dB
+     - 51.408 dB
+     - 51.407 dB
+
+At ``reltol=1e-5`` the step moves no figure by more than 0.03 dB, so the
+0.5 ps step costs nothing in accuracy. The tolerance does: at the bench's
+``reltol=1e-4`` sample 10's trimmed isolation sits 0.64 dB below the
+floor's, past the 0.5 dB that a saving may move it, and the largest
+difference between a run of the bench and its floor run is a vector
+69.6 dB below the LO port (sample 8, high-linearity mode at 85 C), just
+short of the 70 dB that the floor must reach. Every other run's
+difference lies 71.5 dB or more below the port. Note that 1e-4 of a node
+near the supply is about 0.2 mV, the size of the trimmed leak at RFOUT. A
+run at ``reltol=1e-5``
+takes 13.9 s of CPU against 6.3 s (3e-5 takes 9.5 s), which the CI budget
+cannot carry, so the bench stays at ``reltol=1e-4`` and the floor miss is
+on the open list. The trimmed and drift rows keep 12 and 11 dB of margin
+over that spread.
+
+Single conversion window
+------------------------
+
+The single mixer's ``conversion`` deck ran 4 ns of each mode and read
+(0.8, 2.4) ns. It now ends at 2.4 ns. ``signoff sim signoff/upmixer.toml
+conversion --corner tt`` on the extracted core gave low-power gain
+6.0388 dB against 6.0407 dB, high-linearity gain 7.1715 dB against
+7.1719 dB, and high-linearity power 70.112 mW against 70.117 mW.
+
+IF band on a 100 MHz grid
+-------------------------
+
+The band multitone of ``if_response`` put its tones on a 50 MHz grid and
+read 20 ns of it. Its tones now lie on a 100 MHz grid from 0.1 to 1.2 GHz
+with the 2.5 GHz tone, and its window is (2.4, 12.4) ns. The 1.25 GHz band
+edge, off that grid, runs alone with a 2.4 ns window, as the 3.75 GHz tone
+does. ``signoff sim signoff/upmixer.toml if_response --corner tt``
+(extracted core) against the 50 MHz grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 50 MHz grid
+     - 100 MHz grid
+   * - Flatness
+     - 1.3668 dB
+     - 1.3503 dB
+   * - Largest rise over the band
+     - 0 dB
+     - 0.0100 dB
+   * - Rejection at 2.5 GHz
+     - 6.4416 dB
+     - 6.4828 dB
+   * - Rejection at 3.75 GHz
+     - 12.781 dB
+     - 12.829 dB
+   * - CPU-minutes at one corner
+     - about 17.4
+     - 10.4
+
+Every figure moved by less than 0.05 dB. The rejections moved most, by
+0.041 and 0.048 dB.
+
+Model bench windows
+-------------------
+
+The model bench fitted its gain steps over (1.4, 2.4) ns and read the
+1.25 GHz comparison over (0.8, 2.4) ns. The fit now reads (0.8, 1.8) ns,
+the 1.25 GHz comparison reads one IF period as the compression steps do,
+and the LO leak reads the isolation window. ``signoff sim
+signoff/upmixer.toml model --corner tt`` before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Largest model gain error
+     - 0.0981 dB
+     - 0.0959 dB
+   * - Model low-power gain
+     - 6.0354 dB
+     - 6.0307 dB
+   * - Model high-linearity gain
+     - 7.1734 dB
+     - 7.1704 dB
+   * - Model low-power OP1dB
+     - -5.8339 dBm
+     - -5.8301 dBm
+   * - Model high-linearity OP1dB
+     - -1.1142 dBm
+     - -1.1089 dBm
+   * - Model OP1dB step
+     - 4.7197 dB
+     - 4.7212 dB
+   * - CPU-minutes at one corner
+     - about 14
+     - 8.5
+
+I/Q conversion start
+--------------------
+
+The I/Q conversion runs read (0.8, 2.4) ns. Two ways to shorten them were
+tried on the schematic at the typical corner and not kept. A start with
+both IF sources at the same phase of their sine, so that the I and Q gm
+pairs settle alike, moved the high-linearity image to 37.674 dB against
+38.340 dB. Read over (0.8, 1.6) ns instead, the image was 38.418 dB, and
+over (1.6, 2.4) ns 38.263 dB. The image still settles over the first IF
+period after 0.8 ns by more than the 0.05 dB a saving may move it, so the
+I/Q conversion runs keep their 2.4 ns.
+
+DAC lines from the trim register
+--------------------------------
+
+About a third of each trim DAC's instances were static logic, the bit
+inverters and the segment decoder, which ngspice evaluates at every time
+point of every I/Q run although their nodes never move. The trim register
+now drives each of the six bits and three segments as a true and a
+complement line, straight onto the switch gates, so a DAC holds no logic.
+The lines are ports of ``iq_core`` (``ti0``, ``ti0n`` to ``tis3n`` for I,
+``tq0`` to ``tqs3n`` for Q), and each line in the benches follows VDDD
+through 1 kohm, as from the register's output stage. VDDD itself no longer
+enters the core. A 2.4 ns ``iq_conversion`` run took 47 s of CPU against
+63 s, on the schematic at the typical corner.
+
+The same change left a side with every unit steered away floating under
+its cascode, at about 1.36 V at the fast corner, past the LV rating across
+its off switches (the design review's IQ9). One keeper unit a side, on the
+unit reference and always on, holds each side near 1.1 V. It adds the
+same current to both quad emitters, so the difference current and the
+trim range are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - DAC with logic
+     - Lines, no keepers
+     - Lines and keepers
+   * - Low-power gain
+     - 9.94704 dB
+     - 9.947 dB
+     - 9.94427 dB
+   * - High-linearity gain
+     - 11.6456 dB
+     - not recorded
+     - 11.643 dB
+   * - Image, worse mode
+     - 38.3348 dB
+     - 38.340 dB
+     - 38.342 dB
+   * - Image at full scale, worst sign and mode
+     - 38.2145 dB
+     - 38.233 dB
+     - 38.2466 dB
+   * - High-linearity power
+     - 136.387 mW
+     - 136.39 mW
+     - 136.531 mW
+   * - High-linearity OP1dB
+     - 2.71148 dBm
+     - not recorded
+     - 2.70878 dBm
+   * - Largest V_CE, every code
+     - 1.50265 V
+     - not recorded
+     - 1.50241 V
+   * - CPU of one 2.4 ns run
+     - 63 s
+     - 47 s
+     - not recorded
+
+The first and last columns are ``signoff sim signoff/upmixer.toml
+iq_conversion --corner tt --samples 0``, and the same for
+``iq_compression``, on scratch clones of commits 3edc976 and d84c856. The
+middle column is the conversion bench on the work tree before the keepers
+went in. Every figure moved by less than 0.05 dB and V_CE by 0.24 mV. The
+images at full scale of one sign moved more, by up to 0.2 dB (low-power
+mode, plus code: 44.3835 against 44.1874 dB), but the worst of them,
+which the row reads, by 0.03 dB.
+
+I/Q power-up and the LO tail hold
+---------------------------------
+
+The I/Q power-up bench (``iq_powerup``, at the fast corner) ramps VCC,
+VDDD and IREF in every order: each one 0.5 us before the other two, IREF
+1 us late, IREF absent and VDDD absent. It reads the largest V_CE of every
+npn13G2, the largest collector current of any npn13G2 while its V_CE is
+above 1.6 V as a share of its operating current, the supply and DAC
+currents with IREF absent, and the largest V_GS, V_DS and V_GD of every LV
+MOS of the DACs and their bias. The LO tail's current is read across its
+emitter resistor, as the single mixer's power-up bench does.
+
+Its first run gave 7.15 % of stress with VCC first and 6.99 % with IREF
+late, against the 1 % row. The I/Q core's VBLO sits 0.5 V below VCC and
+falls only as IREF flows, so a tail released by the bias block's switch at
+30 % of IREF conducted while its V_CE was still above 1.6 V. The tail hold
+(``tail_hold``) holds the tail bases low until IREF is present and
+releases them about 200 ns after the bias block does, through a 100 kohm
+and 0.6 pF delay. The same bench then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast corner
+     - Row
+   * - Stress, VCC first
+     - 0.067 %
+     - at most 1 %
+   * - Stress, IREF 1 us late
+     - 0.034 %
+     - at most 1 %
+   * - Largest V_CE, IREF with or before VCC
+     - 1.324 V
+     - at most 1.6 V
+   * - Supply current, IREF absent
+     - 4.07 uA
+     - at most 100 uA
+   * - Either DAC's current, IREF absent
+     - 0.37 to 0.39 uA
+     - at most 1 uA
+   * - Largest LV MOS voltage
+     - 1.303 V
+     - at most 1.32 V
+
+Each run takes about 1.3 CPU-minutes. The LV figure covers every power-up
+order and the steady codes 128, 0 and 255 on both DACs, so the full-scale
+codes of the design review's IQ9 are read in the same bench.
+
+Trim DAC bench on the core
+--------------------------
+
+``trim_dac`` used to include the DAC cells itself, with the quad emitters
+held at a fixed voltage from a table, so its rows could not follow
+``iq_core`` once it is drawn, and no crossing had an emitter level. It is
+now a DC bench on ``iq_core``. The gm pairs are biased with the IF silent,
+the LO is silent, and each quad is steered by a 0.2 V DC base difference
+around the split's own common mode, so that one side of each quad carries
+its emitter's whole current to one output. The balun's primary currents
+then carry each DAC's difference current. One DC sweep walks every I code
+with Q at 0, every Q code with I at 255, and then flips the steering of
+each quad in turn, which takes out the quads' own offsets. Between two
+codes the lines ramp straight from one code's levels to the next over
+five points (eight at every fourth code), because whole-code steps sent
+Newton's method astray at most codes. Each point starts from the solution
+before it, so the whole sweep needs one operating point from scratch.
+
+High-linearity mode leaves the DACs the least headroom, because its quads
+carry twice the current and their emitters sit about 30 mV lower, so the
+bench runs in that mode. ``signoff sim signoff/upmixer.toml trim_dac
+--corner tt`` on the schematic at commit 9101208 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical corner
+   * - Full scale
+     - plus or minus 2.1887 mA (2.2215 mA with the cells alone)
+   * - Step
+     - 17.166 uA
+   * - Middle code, difference current
+     - 8.593 uA
+   * - Sum change over the codes
+     - 5.19 uA
+   * - Lowest quad emitter level
+     - 1.2506 V
+   * - DNL
+     - 0.0031 LSB
+
+On the 20 locked samples the DNL was 0.035 to 0.247 LSB (worst 0.24685 LSB,
+I channel) and the emitter level 1.218 to 1.298 V. The typical corner with
+its 20 samples took 12.2 CPU-minutes, about 30 s a run.
+
+With both quads flipped the output must mirror the unflipped one, which
+shows that both quads steer. The first limit on that mirror, 0.05 LSB,
+failed 16 of the 20 samples, because a mismatch sample's quads do not flip
+into an exact mirror: the flipped output moved up to 21.5 uA off it, 0.51 %
+of its level, and 0.00 % on the nominal run. Such an error moves a
+channel's own outputs by a constant and leaves their steps, and the DNL,
+as they are. The limit is now 2 % of the level, and quads that do not flip
+still leave the output off the mirror by its whole level.
+
+Tried and not kept: two points a code instead of five to eight, with the
+lines ramped over half a code, took 219 s instead of 31 s of CPU at the
+fast corner and failed, with 138 lines of Newton failures in its log.
+
+Quad drive at the slow corner
+-----------------------------
+
+The plan asks for at least 0.3 V peak differential at each quad at the
+slow corner. The two-stage split leaves 0.257 V in high-linearity mode and
+0.271 V in low-power mode there, and more power in the buffer would cost
+the power and V_CE rows their margin. The drive was kept, because gain and
+image hold across the LO port's range. ``signoff sim signoff/upmixer.toml
+iq_conversion --corner slow --samples 0`` on the schematic, with the LO
+port at 2, 3 and 4 dBm (scratch clones whose fixture sets ``plo``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO port
+     - Quad drive, high linearity
+     - Gain, low power
+     - Gain, high linearity
+     - Image, low power
+     - Image, high linearity
+   * - 2 dBm
+     - 0.241 V
+     - 10.433 dB
+     - 11.025 dB
+     - 46.09 dB
+     - 48.49 dB
+   * - 3 dBm
+     - 0.257 V
+     - 10.636 dB
+     - 11.349 dB
+     - 43.21 dB
+     - 49.66 dB
+   * - 4 dBm
+     - 0.272 V
+     - 10.800 dB
+     - 11.603 dB
+     - 41.30 dB
+     - 48.84 dB
+
+Gain follows drive by about 0.5 dB per dB in high-linearity mode, as the
+quad-drive bench gives for the single mixer's extracted core at the slow
+corner (``signoff sim benches/blocks.toml quad_drive --corner slow``:
+0.41 dB/dB from 0.236 to 0.258 V, 0.26 dB/dB in low-power mode from 0.260
+to 0.282 V). The image does not, because both quads see the same drive.
+The split holds the two drives within 0.016 dB and 0.23 degrees of
+quadrature at every LO level above, so slope times the imbalance stays
+under 0.01 dB. Every figure keeps a wide margin to its row (gain at least
+0 dB, image at least 30 dB).
+
+Merged quad devices
+-------------------
+
+Each quad switch is four Nx 2 devices, because the kit draws one area
+mismatch per npn13G2 instance whatever its Nx, and the switches'
+base-collector capacitance mismatch leaks the LO and bends the split. The
+extraction merges parallel devices on identical nets, so a drawn switch
+would become one Nx 8 device with one draw instead of four. On the 20
+locked samples at the typical corner (``signoff sim signoff/upmixer.toml
+iq_conversion --corner tt``, schematic), with each switch written as one
+Nx 8 device in a scratch clone, the worst image was 25.78 dB (sample 14)
+against the 25 dB row, and the low-power gain fell from 9.944 to 9.666 dB,
+because the kit's capacitances and base resistance scale with Nx to a
+power other than one. The same run with four devices a switch gave 27.07 dB
+in its worst sample (sample 12).
+
+The I/Q core now has a quad of its own, ``quad_iq``, in which every
+device takes its base through a 3.1 ohm rsil of its own (w 4 um, l
+0.5 um), 6 % of an Nx 2 device's 56 ohm base resistance. No two devices
+then share all their nets, so the extraction keeps each one. The single
+mixer keeps ``quad``, whose drawn core is already extracted with merged
+switches, so its isolation samples stay pessimistic. The resistors cost
+some drive, from their series drop and their 0.4 fF to the substrate at
+each end. At the typical corner with the quad tanks at 37.5 pH the
+high-linearity quad drive fell from 0.3105 to 0.3015 V and the gain from
+11.643 to 11.487 dB, and the low-power gain from 9.944 to 9.876 dB. The
+tanks were tried at 36.5 and 38.5 pH (low-power gain 9.831 and 9.907 dB),
+so the loss is not a detuning and the tanks stay at 37.5 pH.
+
+The 20 samples of the typical corner then gave a worst image of
+28.82 dB (sample 20) and 28.82 to 42.49 dB in all (``signoff sim
+signoff/upmixer.toml iq_conversion --corner tt`` at commit 467cbae,
+schematic). The resistors are new instances, so every sample draws its
+mismatch afresh and the worst sample moves. During gmin stepping the resistors' model warns
+that its current density is above jmax. The warnings stop once the
+operating point is found, and the resistors carry only the base
+current.
+
 CPU-minutes per bench
 ---------------------
 

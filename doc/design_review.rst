@@ -6,7 +6,10 @@ circuit work. Each finding below was shown with a concrete failing case, and
 the plan was fixed before the first circuit was drawn. A second reading of
 the plan added the case R11, and a review of the first circuit added R12 to
 R16. A review of the drawn core and the model added R17 to R20, and the plan
-of the I/Q up-converter was reviewed in the same way (IQ1 to IQ5). No limit
+of the I/Q up-converter was reviewed in the same way (IQ1 to IQ5). A review
+of the I/Q first cut, and of the plan for drawing its core and cutting the
+CI's time, added R21 to R24 and IQ6 to IQ10. IQ7 concerns the drawing of
+the split and stays on the open list until the I/Q core is drawn. No limit
 of the specification was eased.
 
 The last column names the bench or run that covers each finding. Benches are
@@ -250,3 +253,83 @@ fast corners unless a row names fewer.
        samples.
      - ``trim_dac`` at every corner and on 20 samples (rows iq_dac_dnl and
        iq_dac_dnl_mismatch)
+   * - R21
+     - medium
+     - The corners of the crossings carried no trim supply, so no I/Q bench
+       could run at a crossing, and the split's balance, the DAC's headroom
+       and the V_CE table were unchecked there.
+     - Each crossing takes the trim supply of its side, 1.08 V with 2.2 V
+       and 1.32 V with 2.6 V.
+     - ``make crossings`` with ``iq_conversion``, ``iq_compression``,
+       ``trim``, ``trim_dac`` and ``iq_powerup`` (table in the design
+       notes, Crossings of the I/Q benches)
+   * - R22
+     - low
+     - The plan gives each quad at least 0.3 V peak differential at the
+       slow corner, and the design gives 0.26 V in high-linearity mode,
+       where the quads switch least and their gain follows the drive most.
+     - The drive stays. Gain follows it by about 0.5 dB per dB, but the
+       image does not, because both quads see the same drive, and every
+       figure keeps a wide margin over the LO port's range.
+     - ``make quad-drive`` and ``iq_conversion`` at the slow corner with
+       the LO port at 2, 3 and 4 dBm (design notes, Quad drive at the slow
+       corner)
+   * - R23
+     - medium
+     - No power-up of the I/Q had run in any order of VCC, VDDD and IREF,
+       and the raised VBLO releases the LO tail closer to its V_CE limit
+       than in the single mixer. The first I/Q power-up gave 7.15 % of
+       stress with VCC first.
+     - A tail hold releases the LO tail about 200 ns after the bias block,
+       once IREF is present.
+     - ``iq_powerup`` at the fast corner in every order (rows
+       iq_powerup_vce to iq_powerup_lv) and at the crossings
+   * - R24
+     - high
+     - The whole CI took about 388 CPU-minutes, about 195 minutes on a
+       2-core machine against CI's 120.
+     - A budget of 200 CPU-minutes for the whole CI: the DAC without
+       logic, compression steps searched from each corner's input P1dB,
+       the LO runs ended once settled, the IF band on a 100 MHz grid,
+       shorter single conversion and model runs, each shown not to move a
+       figure by more than 0.05 dB.
+     - The CI's own CPU-minute total and ``make cputime`` (design notes,
+       CPU-minutes per bench)
+   * - IQ6
+     - high
+     - The extraction merges each quad switch's four Nx 2 devices into one
+       Nx 8, and the kit draws its area mismatch per instance, so each
+       sample draws one error a switch instead of four.
+     - The I/Q core's quad gives every device a 3.1 ohm base resistor of its
+       own, so that no two devices share all their nets.
+     - ``iq_conversion`` on the 20 samples with each switch as one Nx 8
+       device (design notes, Merged quad devices). The extracted device
+       count comes with the drawn I/Q core.
+   * - IQ8
+     - high
+     - ``trim_dac`` included the DAC's cells itself, with the quad emitters
+       at a fixed voltage, so its rows would stay on the schematic after
+       ``iq_core`` is drawn, and no crossing had an emitter level.
+     - ``trim_dac`` is a DC bench on ``iq_core``, with the quads steered by
+       a DC base difference. The units' source rail and its drop come with
+       the drawn core.
+     - ``trim_dac`` at every corner, on 20 samples and at the crossings
+       (rows iq_dac_dnl and iq_dac_dnl_mismatch)
+   * - IQ9
+     - medium
+     - At a full-scale code the off side of a DAC floated under its cascode
+       to about 1.36 V at the fast corner, past the LV rating across its
+       off switches.
+     - One keeper unit a side holds each side near 1.1 V.
+     - ``iq_powerup`` reads every LV MOS in every power-up order and at
+       codes 128, 0 and 255 (row iq_powerup_lv)
+   * - IQ10
+     - medium
+     - The cheapest savings pass a 0.05 dB test on gain yet change what the
+       trim rows mean, and no floor run of the trimmed figure was
+       recorded.
+     - Every saving comes with a recorded run, and the three worst trimmed
+       samples ran again at ``reltol=1e-5`` and half the step. The DAC
+       stays transistors in every RF bench.
+     - The records in the design notes (Floor of the trimmed figures and
+       the notes on each saving)

@@ -1056,7 +1056,28 @@ falls only as IREF flows, so a tail released by the bias block's switch at
 30 % of IREF conducted while its V_CE was still above 1.6 V. The tail hold
 (``tail_hold``) holds the tail bases low until IREF is present and
 releases them about 200 ns after the bias block does, through a 100 kohm
-and 0.6 pF delay. The same bench then gave:
+and 0.6 pF delay. The same bench then gave 0.067 % with VCC first and
+0.034 % with IREF late.
+
+At the crossings with 2.6 V (``make crossings`` at commit 467cbae) the
+same bench gave 1.72 % of stress with VCC first at cold_high and 11.3 %
+at ff_wcs, both in the gm pair in high-linearity mode. The bias block
+releases the gm bases on its own 120 ns delay, and with wcs passives the
+tail hold's release came later, so the gm pairs conducted under quads
+whose bases had not yet dropped. A second delay from the tail hold's own
+node, of the same 100 kohm rhigh and 0.6 pF, then released the gm bases
+only about 30 ns after the tail at the fast corner, before the quad bases
+had settled, and gave 1.73 % with IREF late there. The second delay is
+now 400 kohm (tail hold and gm hold in ``tail_hold``). At the slow
+corner, cold_high and ff_wcs, VBGM now reaches half its final value 100
+to 153 ns after the tail's base with IREF late, and 23 to 72 ns after it
+with VCC first, when the tail's base rises faster. Since both
+delays use the same resistor and capacitor, the order holds wherever the
+passives move. ``signoff sim signoff/upmixer.toml iq_powerup --corner
+fast,tt,slow`` and ``signoff sim benches/crossings.toml iq_powerup``
+at ff_wcs and cold_high then gave at most 0.020 % of stress in every
+order, and VBGM within 1 % of its final value 50 ns before the end of
+every run. At the fast corner, where the rows are set:
 
 .. list-table::
    :header-rows: 1
@@ -1065,19 +1086,19 @@ and 0.6 pF delay. The same bench then gave:
      - Fast corner
      - Row
    * - Stress, VCC first
-     - 0.067 %
+     - 0.0164 %
      - at most 1 %
    * - Stress, IREF 1 us late
-     - 0.034 %
+     - 0.0150 %
      - at most 1 %
    * - Largest V_CE, IREF with or before VCC
      - 1.324 V
      - at most 1.6 V
    * - Supply current, IREF absent
-     - 4.07 uA
+     - 6.98 uA
      - at most 100 uA
    * - Either DAC's current, IREF absent
-     - 0.37 to 0.39 uA
+     - 0.397 uA
      - at most 1 uA
    * - Largest LV MOS voltage
      - 1.303 V
@@ -1231,6 +1252,226 @@ mismatch afresh and the worst sample moves. During gmin stepping the resistors' 
 that its current density is above jmax. The warnings stop once the
 operating point is found, and the resistors carry only the base
 current.
+
+Crossings of the I/Q benches
+----------------------------
+
+Each crossing now carries the trim supply of its side, 1.08 V with 2.2 V
+and 1.32 V with 2.6 V, so the I/Q benches run there. The table is ``make
+crossings BENCHES="iq_conversion iq_compression trim trim_dac
+iq_powerup"`` at commit 4921b12 (the work tree differed only in
+documents), on the schematic of ``iq_core`` without mismatch samples, 20
+runs in 20 min on 8 cores. The image at full scale runs at the typical
+corner alone, so it has no figure here, and ``trim`` runs only its trim
+range where there are no samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Figure
+     - Limit
+     - cold_high
+     - hot_low
+     - ss_bcs
+     - ff_wcs
+   * - iq_conversion
+     - iq_function_tt
+     - cg_min_db
+     - at least -3
+     - 10.675 met
+     - 8.8188 met
+     - 12.669 met
+     - 5.3201 met
+   * - iq_conversion
+     - iq_cg_lp
+     - cg_lp_db
+     - at least 0
+     - 10.675 met
+     - 8.8188 met
+     - 12.669 met
+     - 5.5769 met
+   * - iq_conversion
+     - iq_image
+     - image_db
+     - at least 30
+     - 44.924 met
+     - 44.348 met
+     - 38.691 met
+     - 46.06 met
+   * - iq_conversion
+     - iq_power_hl
+     - power_hl_mw
+     - at most 150
+     - 147.23 met
+     - 127.7 met
+     - 128.26 met
+     - 138.78 met
+   * - iq_conversion
+     - iq_cg_lp_stretch
+     - cg_lp_db
+     - at least 6 (stretch)
+     - 10.675 met
+     - 8.8188 met
+     - 12.669 met
+     - 5.5769 missed
+   * - iq_conversion
+     - iq_image_stretch
+     - image_db
+     - at least 35 (stretch)
+     - 44.924 met
+     - 44.348 met
+     - 38.691 met
+     - 46.06 met
+   * - iq_conversion
+     - iq_image_full_scale
+     - image_fs_db
+     - at least 30
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+   * - iq_compression
+     - iq_op1db_hl
+     - op1db_hl_dbm
+     - at least -4
+     - 1.6855 met
+     - 2.9648 met
+     - 4.0595 met
+     - -1.6488 met
+   * - iq_compression
+     - iq_vce_max
+     - vce_max_v
+     - at most 1.6
+     - 1.5291 met
+     - 1.4796 met
+     - 1.5302 met
+     - 1.5273 met
+   * - iq_compression
+     - iq_op1db_stretch
+     - op1db_hl_dbm
+     - at least 2 (stretch)
+     - 1.6855 missed
+     - 2.9648 met
+     - 4.0595 met
+     - -1.6488 missed
+   * - trim
+     - iq_trim_range
+     - range_db
+     - at most 20
+     - 18.984 met
+     - 17.442 met
+     - 17.073 met
+     - 22.053 missed
+   * - trim_dac
+     - iq_dac_dnl
+     - dnl_lsb
+     - at most 1
+     - 0.0022342 met
+     - 0.016589 met
+     - 0.0023138 met
+     - 0.0079656 met
+   * - iq_powerup
+     - iq_powerup_vce
+     - vce_reference_first_v
+     - at most 1.6
+     - 1.3482 met
+     - 1.2142 met
+     - 1.1819 met
+     - 1.3985 met
+   * - iq_powerup
+     - iq_powerup_stress_vcc_first
+     - stress_vcc_first_pct
+     - at most 1
+     - 0.016334 met
+     - 0.0029113 met
+     - 0.00032929 met
+     - 0.019799 met
+   * - iq_powerup
+     - iq_powerup_stress_vddd_first
+     - stress_vddd_first_pct
+     - at most 1
+     - 0 met
+     - 0 met
+     - 0 met
+     - 0 met
+   * - iq_powerup
+     - iq_powerup_stress_iref_first
+     - stress_iref_first_pct
+     - at most 1
+     - 0 met
+     - 0 met
+     - 0 met
+     - 0 met
+   * - iq_powerup
+     - iq_powerup_stress_late
+     - stress_iref_late_pct
+     - at most 1
+     - 0.013692 met
+     - 0.0029151 met
+     - 0.00032282 met
+     - 0.017168 met
+   * - iq_powerup
+     - iq_powerup_stress_absent
+     - stress_iref_absent_pct
+     - at most 1
+     - 0.0042106 met
+     - 0.0029151 met
+     - 1.0243e-05 met
+     - 0.0045887 met
+   * - iq_powerup
+     - iq_powerup_stress_vddd_absent
+     - stress_vddd_absent_pct
+     - at most 1
+     - 0 met
+     - 0 met
+     - 0 met
+     - 0 met
+   * - iq_powerup
+     - iq_powerup_no_reference
+     - idd_iref_absent_ua
+     - at most 100
+     - 6.3429 met
+     - 5.1242 met
+     - 4.9094 met
+     - 8.1505 met
+   * - iq_powerup
+     - iq_powerup_dac_no_reference
+     - dac_iref_absent_ua
+     - at most 1
+     - 1.2954e-13 met
+     - 0.13852 met
+     - 2.5868e-12 met
+     - 0.23811 met
+   * - iq_powerup
+     - iq_powerup_lv
+     - lv_max_v
+     - at most 1.32
+     - 1.1571 met
+     - 1.0756 met
+     - 1.0754 met
+     - 1.3085 met
+
+Every row holds at every crossing but one. The trim range at ff_wcs is
+22.05 dB below the LO port in high-linearity mode, against at most 20 dB,
+because the quads see only 0.198 V of LO drive there (0.256 to 0.385 V at
+the other crossings), so less of the DAC's difference current is
+commutated into the LO tone. The DAC itself gives plus or minus 2.137 mA
+there with its emitters at 1.409 V. The row keeps the trim ahead of the
+untrimmed leak, whose own row asks for 25 dB below the port, so a range
+of 22 dB still cancels every leak that meets it, with 3 dB to spare
+instead of 5. Low-power gain is lowest at ff_wcs too (5.58 dB, still
+5.6 dB above the row), and two stretch rows miss there and at cold_high:
+gain (stretch 6 dB) and high-linearity OP1dB (1.65 and 1.69 dBm against
+the stretch 2 dBm).
+
+The hot crossings of the power-up are hot_low and ff_wcs. Their largest
+V_CE is 1.214 and 1.399 V with IREF first, their largest stress 0.0029 %
+and 0.020 %, the supply current with IREF absent 5.1 and 8.2 uA, either
+DAC's current 0.139 and 0.238 uA, and the largest LV MOS voltage 1.076
+and 1.309 V. The first crossings run, before the gm hold, is in I/Q
+power-up and the LO tail hold.
 
 CPU-minutes per bench
 ---------------------

@@ -218,8 +218,8 @@ fast corners unless a row names fewer.
        gain per dB of drive, so slope times the one-stage split's 1.4 to
        1.8 dB corner error exceeded 0.25 dB, and the split is a two-stage
        polyphase with poles at 77.5 and 104 GHz.
-     - ``iq_conversion`` at every corner, and ``make quad-drive``
-       (results in the design notes). The crossings are not run yet.
+     - ``iq_conversion`` at every corner and at the crossings, and
+       ``make quad-drive`` (results in the design notes)
    * - IQ2
      - high
      - A DAC that adds current to one side of one quad raises that quad's
@@ -281,9 +281,12 @@ fast corners unless a row names fewer.
        than in the single mixer. The first I/Q power-up gave 7.15 % of
        stress with VCC first.
      - A tail hold releases the LO tail about 200 ns after the bias block,
-       once IREF is present.
+       once IREF is present, and the gm bases on a second delay after the
+       tail, since at the 2.6 V crossings the gm pairs otherwise conducted
+       first (11.3 % of stress at ff_wcs).
      - ``iq_powerup`` at the fast corner in every order (rows
-       iq_powerup_vce to iq_powerup_lv) and at the crossings
+       iq_powerup_vce to iq_powerup_lv) and at the crossings (design
+       notes, I/Q power-up and the LO tail hold)
    * - R24
      - high
      - The whole CI took about 388 CPU-minutes, about 195 minutes on a

@@ -7,12 +7,6 @@ from upmixer.decks import DeckError
 
 
 @pytest.fixture
-def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-
-
-@pytest.fixture
 def bench_folder(tmp_path, monkeypatch):
     (tmp_path / "fixture.spice").write_text("* fixture\n")
     monkeypatch.setattr(decks, "BENCHES", tmp_path)

@@ -5,22 +5,7 @@ import pytest
 from upmixer import decks, iq, post
 from upmixer.decks import DeckError
 
-
-@pytest.fixture
-def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-
-
-def joined_lines(text):
-    """Deck lines with their continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+from conftest import joined_lines
 
 
 def param_lines(text):

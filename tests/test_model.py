@@ -10,6 +10,8 @@ import pytest
 from upmixer import decks, model, modelbench
 from upmixer.measure import MeasureError
 
+from conftest import joined_lines
+
 FREQS = np.geomspace(0.1e9, 4e9, 60)
 CARD = model.Card(r_if=110.0, v_ifcm=1.0, h_if=0.9, f_if=1.7e9, q_if=0.65, g_lp=9.0, vsat_lp=0.15, g_hl=7.0, vsat_hl=0.30,
                   r_lo=80.0, v_knee=model.KNEE_VOLTS, leak_lp=2e-3, leak_hl=3e-3, r_out=model.OUTPUT_OHMS,
@@ -169,21 +171,9 @@ def test_read_network(tmp_path):
 COMPILED_DECKS = ("model_compiled_tones", "model_sweep", "model_filter_grid")
 
 
-@pytest.fixture
-def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-
-
 def deck_lines(name):
     """Lines of a bench deck with its continuation lines joined."""
-    lines = []
-    for line in (decks.BENCHES / f"{name}.sp").read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return joined_lines((decks.BENCHES / f"{name}.sp").read_text())
 
 
 def test_tone_params_silence_the_sources_left_over():

@@ -133,7 +133,7 @@ VDDD (1.08 to 1.32 V) is the trim register's supply and may come before or after
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the cores `upmixer_core` and `iq_core` and the top cells `upmixer` and `upmixer_iq` |
-| `benches/` | ngspice testbenches named after the figures they print, the fixtures of both top cells, the device-table decks, the crossings configuration and the block benches run outside CI |
+| `benches/` | the ngspice decks of every bench, named after their bench (Python starts copies of them with their parameters side by side), the fixtures of both top cells, the device-table decks, the crossings configuration and the block benches run outside CI |
 | `upmixer/` | measurement functions, bench post-processing, the benches run one deck a mode, the I/Q benches and trim search, the trim DAC bench, the CPU-time tally, the model fit and its benches, the model records, the crossings run, device tables and plots |
 | `model/` | the Verilog-A model of the top cell |
 | `layout/` | the scripts that draw the core from the kit's PCells on one set of drawing primitives, and its picture |

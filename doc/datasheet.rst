@@ -613,9 +613,11 @@ below VCC so that the buffer's larger swing stays within 1.6 V of V_CE.
 
 The I/Q core ``iq_core`` is not drawn yet. Its figures below come from its
 schematic with estimated wire loads, in the whole run of ``.ci/run`` on a
-clean clone of commit 6490777 (``signoff run signoff/upmixer.toml``,
-SIGNOFF PASS), from the ``iq_conversion``, ``iq_compression``, ``trim``
-and ``trim_dac`` benches.
+clean clone of commit c78ce37 (``signoff run signoff/upmixer.toml``,
+SIGNOFF PASS), from the ``iq_conversion``, ``iq_compression``, ``trim``,
+``trim_dac`` and ``iq_powerup`` benches. Each quad switch device takes its
+base through a 3.1 ohm resistor of its own, so that the drawn core keeps
+four mismatch draws a switch.
 
 .. list-table::
    :header-rows: 1
@@ -626,93 +628,148 @@ and ``trim_dac`` benches.
      - fast
      - Limit
    * - Upper-sideband gain, low power (dB)
-     - 9.95
-     - 10.64
-     - 8.95
+     - 9.88
+     - 10.50
+     - 8.97
      - at least 0
    * - Upper-sideband gain, high linearity (dB)
-     - 11.65
-     - 11.35
+     - 11.49
+     - 11.07
      - 11.34
      -
    * - Image, worse mode (dB)
-     - 38.3
-     - 43.2
-     - 42.3
+     - 38.8
+     - 44.2
+     - 44.5
      - at least 30
    * - Image, worst of 20 mismatch samples (dB)
-     - 28.2
+     - 28.8
      -
      -
      - at least 25
    * - Image with both DACs at full scale of either sign (dB)
-     - 38.2
+     - 38.6
      -
      -
      - at least 30
    * - Supply power, high linearity (mW)
-     - 136.4
-     - 120.0
-     - 155.5
+     - 136.5
+     - 120.1
+     - 155.6
      - at most 150 at tt
    * - Quad LO drive, worse mode (V peak differential)
-     - 0.31
-     - 0.26
+     - 0.30
+     - 0.25
      - 0.36
      -
    * - OP1dB upper sideband, high linearity (dBm)
-     - 2.71
-     - 1.65
-     - 3.43
+     - 2.40
+     - 1.29
+     - 3.26
      - at least -4
    * - OP1dB upper sideband, low power (dBm)
-     - -2.45
-     - -2.94
-     - -2.26
+     - -2.56
+     - -3.12
+     - -2.27
      -
    * - Largest V_CE to iP1dB + 3 dB, every code (V)
-     - 1.503
-     - 1.515
-     - 1.523
+     - 1.494
+     - 1.514
+     - 1.493
      - at most 1.6
    * - LO isolation untrimmed, worst of 20 samples (dB)
-     - 33.3
+     - 29.8
      -
      -
      - at least 25
    * - LO isolation trimmed, worst of 20 samples (dB)
-     - 62.6
+     - 62.1
      -
      -
      - at least 50
    * - LO isolation at -40 and 85 C, trimmed at 27 C, worst of 20 (dB)
-     - 51.4
+     - 51.3
      -
      -
      - at least 40
    * - Trim range, one axis at full scale, below the LO port (dB)
-     - 17.8
-     - 18.8
+     - 17.9
+     - 19.1
      - 17.5
      - at most 20
    * - Trim DAC largest DNL (LSB)
-     - 0.002
-     - 0.002
+     - 0.003
+     - 0.004
      - 0.005
      - at most 1
    * - Trim DAC largest DNL, worst of 20 samples (LSB)
-     - 0.26
+     - 0.28
      -
      -
      - at most 1
 
 Mismatch samples run at the typical corner only. The trim search solves
 one code pair a mode from the middle code and one step of 127 codes on
-each axis, measures there, takes one Newton step and keeps the better;
-over the 20 samples the trimmed isolation is 62.6 to 69.3 dB and the
-drifted one 51.4 to 62.8 dB. The trim DAC's full scale is plus or minus
-2.22 mA of difference current in 255 steps of 17.4 uA, its sum moves by
-2 to 18 uA over the codes, and the middle code leaves half a step. The
-trim inputs drive only LV devices. With IREF absent every DAC current was
-below 3 nA on the first DAC of commit 5a56c85; that check has not been
-run again on the present one.
+each axis, measures there, takes one Newton step and keeps the better.
+Over the 20 samples the trimmed isolation is 62.1 to 70.5 dB and
+the drifted one 51.3 to 62.0 dB. The trim DAC's full scale is
+plus or minus 2.19 mA of difference current in 255 steps of 17.2 uA,
+read at the quad emitters of ``iq_core``, and the middle code leaves half
+a step. The trim lines drive only LV devices, and the trim register drives
+every bit and segment as a true and a complement line.
+
+I/Q power-up
+~~~~~~~~~~~~
+
+VCC, VDDD and IREF may arrive in any order, and IREF may be late or
+absent. Until IREF flows, the bias block holds the gm, LO tail and PTAT
+bases at ground, as in the single mixer, and the I/Q core's tail hold
+keeps the LO tail held for about 200 ns more, until VBLO has fallen, and
+then the gm bases until the quad bases have dropped. ``iq_powerup`` at the fast corner gives, over every order
+and both modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast corner
+     - Limit
+   * - Largest V_CE of any npn13G2, IREF with or before VCC (V)
+     - 1.324
+     - at most 1.6
+   * - Largest current above 1.6 V of V_CE, share of operating current (%)
+     - 0.016
+     - at most 1
+   * - Supply current, IREF absent (uA)
+     - 6.98
+     - at most 100
+   * - Either trim DAC's current, IREF absent (uA)
+     - 0.397
+     - at most 1
+   * - Largest V_GS, V_DS or V_GD of an LV MOS, every order and codes 0, 128 and 255 (V)
+     - 1.303
+     - at most 1.32
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the I/Q benches at four crossings of the corner
+ranges: cold_high (slow corner at 2.6 V), hot_low (fast corner at 2.2 V),
+ss_bcs and ff_wcs (passives and bipolars against the MOS process), each
+with the trim supply of its side. Every row holds there on the schematic
+but the trim range at ff_wcs, 22.05 dB below the LO port against at most
+20 dB, where the quads see 0.198 V of LO drive. That range still cancels
+any leak that meets the 25 dB untrimmed row. The lowest low-power gain of
+the crossings is 5.58 dB (ff_wcs), the lowest high-linearity OP1dB
+1.65 dBm (ff_wcs) and the largest V_CE 1.530 V (ss_bcs). The design notes
+give the whole table (section Crossings of the I/Q benches).
+
+Verification time
+~~~~~~~~~~~~~~~~~
+
+Every figure in this datasheet that names the whole run comes from one
+run of ``.ci/run`` on a clean clone of commit c78ce37: the tests, the
+sign-off of the mixer at the three corners with its mismatch samples and
+faults, and the drawn core's DRC and LVS. It took 1528 s on 8 cores and
+197.8 CPU-minutes in all processes, within the budget of 200, so about
+100 minutes on 2 cores.

@@ -1213,7 +1213,10 @@ to 0.282 V). The image does not, because both quads see the same drive.
 The split holds the two drives within 0.016 dB and 0.23 degrees of
 quadrature at every LO level above, so slope times the imbalance stays
 under 0.01 dB. Every figure keeps a wide margin to its row (gain at least
-0 dB, image at least 30 dB).
+0 dB, image at least 30 dB). The quad base resistors that came later (Merged
+quad devices) took the slow corner's high-linearity drive at 3 dBm to
+0.249 V, between the 2 and 3 dBm rows above, with 11.07 dB of gain and
+46.7 dB of image in that mode in the whole run of commit c78ce37.
 
 Merged quad devices
 -------------------
@@ -1242,7 +1245,10 @@ each end. At the typical corner with the quad tanks at 37.5 pH the
 high-linearity quad drive fell from 0.3105 to 0.3015 V and the gain from
 11.643 to 11.487 dB, and the low-power gain from 9.944 to 9.876 dB. The
 tanks were tried at 36.5 and 38.5 pH (low-power gain 9.831 and 9.907 dB),
-so the loss is not a detuning and the tanks stay at 37.5 pH.
+so the loss is not a detuning and the tanks stay at 37.5 pH. At the slow
+corner the high-linearity drive fell to 0.249 V and the high-linearity
+OP1dB from 1.65 to 1.29 dBm (whole run of commit c78ce37), still 5.3 dB
+above its row.
 
 The 20 samples of the typical corner then gave a worst image of
 28.82 dB (sample 20) and 28.82 to 42.49 dB in all (``signoff sim
@@ -1481,13 +1487,15 @@ every ngspice run closes with ``rusage totalcputime``, and ``make
 cputime`` tallies those totals per bench after a whole run, beside the
 kernel CPU time that the command benches print for each process. With
 more processes than cores the elapsed figure runs two to three times the
-CPU time.
+CPU time. ``.ci/run`` itself prints the CPU time of every process on the
+machine over the whole run, from ``/proc/stat``, against the budget of
+200 CPU-minutes, so that every run states it.
 
-The figures are ``make cputime`` on the whole run of ``.ci/run`` on a
-clean clone of commit 6490777 (extracted single core, I/Q schematic),
-which ended in SIGNOFF PASS; ``make test`` took 52.9 min on 8 cores
-(3174 s), within the 60 minutes of the budget. The four processes that ran
-again with the slower homotopy count only their second run.
+The whole run of ``.ci/run`` on a clean clone of commit c78ce37 with an
+empty HOME (extracted single core, I/Q schematic) ended in SIGNOFF PASS
+for both configurations. It took 1528 s on 8 cores (``make test`` 1525 s)
+and 197.8 CPU-minutes in all processes, within the 200 of the budget.
+Its ``make cputime``:
 
 .. list-table::
    :header-rows: 1
@@ -1496,84 +1504,114 @@ again with the slower homotopy count only their second run.
      - Processes
      - ngspice elapsed minutes
      - Kernel CPU-minutes
+     - Before (commit 6490777)
    * - compression
-     - 6
-     - 74.1
+     - 25
+     - 52.5
+     - 11.6
      - 40.8
    * - conversion
      - 3
-     - 18.2
+     - 11.9
      - not printed (deck bench)
+     - not printed
    * - if_response
-     - 12
-     - 93.1
+     - 18
+     - 63.8
+     - 25.7
      - 52.3
    * - isolation
      - 20
-     - 36.1
+     - 12.3
      - not printed (deck bench)
+     - not printed
    * - mode_pin
      - 3
      - 0.5
      - not printed (deck bench)
+     - not printed
    * - model
      - 72
-     - 93.4
+     - 57.6
+     - 24.2
      - 42.0
    * - model_filter
      - 12
-     - 0.3
+     - 0.4
+     - 0.2
      - 0.2
    * - powerup
      - 2
-     - 0.9
+     - 1.0
+     - 0.8
      - 0.8
    * - iq_conversion
-     - 46
-     - 163.8
+     - 50
+     - 105.4
+     - 43.2
      - 68.8
    * - iq_compression
-     - 63
-     - 230.7
+     - 38
+     - 93.7
+     - 25.3
      - 62.9
    * - trim
-     - 131
-     - 172.8
+     - 269
+     - 120.2
+     - 35.1
      - 76.5
    * - trim_dac
      - 23
-     - 9.4
+     - 8.9
+     - 8.2
      - 8.6
+   * - iq_powerup
+     - 18
+     - 1.9
+     - 1.1
+     - not built
    * - faults: crossed_lo (conversion)
      - 1
-     - 1.8
+     - 1.1
      - not printed (deck bench)
+     - not printed
    * - faults: filter_cap (model_filter)
      - 12
-     - 0.3
+     - 0.4
+     - 0.2
      - 0.3
    * - faults: swapped_quadrature (iq_conversion)
-     - 2
-     - 5.4
+     - 6
+     - 5.0
+     - 4.5
      - 5.4
    * - faults: dac_unit_open (trim_dac)
      - 3
-     - 1.8
+     - 1.2
+     - 1.0
      - 1.8
 
-The I/Q benches took 216.8 kernel CPU-minutes (``iq_conversion`` 68.8,
-``iq_compression`` 62.9, ``trim`` 76.5, ``trim_dac`` 8.6) against the
-150 of the plan, and stay on the open list with that figure. Three
-recorded attempts brought them down from about 400: the DAC of 80 instances
-instead of 134 (about a third off every I/Q transient), the compression
-steps read over one IF period in both compression benches, with fewer
-steps in ``iq_compression``,
-and one DAC bias for both channels (4 % off every I/Q transient). The
-attempts that did not help, and why the rest stays, are in Trim DACs set
-the time of every I/Q run. What remains is the plan's own count of runs:
-the ``trim`` bench's 14 runs of 0.5 ns a sample and ``iq_conversion``'s
-two 2.4 ns runs a sample, whose window cannot shorten, over 20 samples,
-with about half of every time point still spent in the DACs' MOS
-instances (about 71 s against 34 s for one run with ideal sinks, measured under
-different loads, Trim DACs set the time of every I/Q run). Only a DAC of far fewer devices would bring the I/Q benches
-to 150.
+The command benches took 181.2 kernel CPU-minutes of the 197.8. The rest
+is the deck benches, the drawn core's extraction, DRC and LVS, the device
+tables and the tests. The whole run before took about 388 CPU-minutes,
+so it would not have finished within CI's 120 minutes on 2 cores, and on
+2 cores this one takes about 100 minutes.
+
+The saving came in three recorded steps, each in its own note above:
+
+- the trim DACs without logic (DAC lines from the trim register), about a
+  quarter off every I/Q transient;
+- the compression steps searched from the input P1dB (Compression steps
+  searched from the input P1dB), 8 drive steps instead of 23 at the
+  typical corner of the single mixer;
+- shorter runs where the figures allow it: the LO runs ended once settled
+  and a 0.5 ps step in the trim runs (LO runs read over 12 periods, Floor
+  of the trimmed figures), the IF band on a 100 MHz grid, the single
+  conversion window and the model bench's windows.
+
+What did not save time, and stays, is in I/Q conversion start, Trim DACs
+set the time of every I/Q run and the attempt with two points a code in
+Trim DAC bench on the core. The DAC stays transistors in every RF bench.
+Note that only 2.2 CPU-minutes of the budget are left. The drawn I/Q core
+adds extracted capacitance to every I/Q run, so its runs will take longer
+than these on the schematic.

@@ -296,8 +296,9 @@ fast corners unless a row names fewer.
        the LO runs ended once settled, the IF band on a 100 MHz grid,
        shorter single conversion and model runs, each shown not to move a
        figure by more than 0.05 dB.
-     - The CI's own CPU-minute total and ``make cputime`` (design notes,
-       CPU-minutes per bench)
+     - The CI's own CPU-minute total and ``make cputime``: 197.8
+       CPU-minutes and 1528 s on 8 cores for the whole run of commit
+       c78ce37 (design notes, CPU-minutes per bench)
    * - IQ6
      - high
      - The extraction merges each quad switch's four Nx 2 devices into one
@@ -306,8 +307,9 @@ fast corners unless a row names fewer.
      - The I/Q core's quad gives every device a 3.1 ohm base resistor of its
        own, so that no two devices share all their nets.
      - ``iq_conversion`` on the 20 samples with each switch as one Nx 8
-       device (design notes, Merged quad devices). The extracted device
-       count comes with the drawn I/Q core.
+       device (worst image 25.78 dB) and with the base resistors (28.82 dB),
+       design notes, Merged quad devices. The extracted device count comes
+       with the drawn I/Q core.
    * - IQ8
      - high
      - ``trim_dac`` included the DAC's cells itself, with the quad emitters

@@ -33,60 +33,74 @@ An image-reject up-converter built from the same blocks. Two channels, each an I
 
 ## Results
 
-The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/run` on a clean clone of commit 6490777, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every single-mixer transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic. Rows that begin with "I/Q" come from the schematic of `iq_core` with estimated wire loads ("met on the schematic"), since the I/Q core is not drawn yet; their mismatch rows run 20 samples at the typical corner.
+The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/run` on a clean clone of commit c78ce37, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every single-mixer transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic. Rows that begin with "I/Q" come from the schematic of `iq_core` with estimated wire loads ("met on the schematic"), since the I/Q core is not drawn yet; their mismatch rows run 20 samples at the typical corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0407 | dB | tt | 6.0407 | 6.0407 | met |
-| Whole circuit up-converts, both modes, every corner | at least -3 | 5.7138 | dB | fast | 5.7138 | 6.0407 | met |
-| SSB conversion gain, low-power mode | at least -3 | 5.7138 | dB | fast | 5.7138 | 6.0407 | met |
+| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0388 | dB | tt | 6.0388 | 6.0388 | met |
+| Whole circuit up-converts, both modes, every corner | at least -3 | 5.707 | dB | fast | 5.707 | 6.0391 | met |
+| SSB conversion gain, low-power mode | at least -3 | 5.707 | dB | fast | 5.707 | 6.0391 | met |
 | Output 1 dB compression, high-linearity mode | at least -4 | -2.4078 | dBm | slow | -2.4078 | -0.13645 | met |
 | High-linearity OP1dB above low-power OP1dB | at least 3 | 4.7958 | dB | tt | 4.7958 | 4.7958 | met |
-| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.5987 | dB | fast | 5.5987 | 7.227 | met |
-| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6616 | dB | slow | 1.1169 | 1.6616 | met |
-| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.0064937 | dB | fast | 0 | 0.0064937 | met |
-| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.631 | dB | tt sample 18 | 28.631 | 50.059 | met |
-| Supply power, high-linearity mode | at most 75 | 70.117 | mW | tt | 70.117 | 70.117 | met |
+| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.6237 | dB | fast | 5.6237 | 7.2655 | met |
+| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6465 | dB | slow | 1.0989 | 1.6465 | met |
+| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.014342 | dB | slow | 0.0099976 | 0.014342 | met |
+| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.633 | dB | tt sample 18 | 28.633 | 50.054 | met |
+| Supply power, high-linearity mode | at most 75 | 70.112 | mW | tt | 70.112 | 70.112 | met |
 | Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5452 | V | fast | 1.4817 | 1.5452 | met |
-| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20274 | dB | slow | 0.077504 | 0.20274 | met |
-| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0407 | dB | tt | 6.0407 | 6.0407 | met (stretch) |
-| Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.781 | dB | tt | 12.781 | 12.781 | met (stretch) |
-| I/Q: whole circuit up-converts to the upper sideband, both modes, typical corner | at least -3 | 9.947 | dB | tt | 9.947 | 9.947 | met on the schematic |
-| I/Q: upper-sideband conversion gain, low-power mode | at least 0 | 8.9471 | dB | fast | 8.9471 | 10.638 | met on the schematic |
-| I/Q: lower sideband below the upper sideband, untrimmed image, worse mode | at least 30 | 38.335 | dB | tt | 38.335 | 43.209 | met on the schematic |
-| I/Q: lower sideband below the upper sideband, worse mode, per mismatch sample | at least 25 | 28.237 | dB | tt sample 6 | 28.237 | 47.801 | met on the schematic |
-| I/Q: supply power, high-linearity mode | at most 150 | 136.39 | mW | tt | 136.39 | 136.39 | met on the schematic |
-| I/Q: output 1 dB compression on the upper sideband, high-linearity mode | at least -4 | 1.6542 | dBm | slow | 1.6542 | 3.4289 | met on the schematic |
-| I/Q: largest collector-emitter voltage of any npn13G2, both modes, drive to 3 dB beyond input P1dB, trim at the middle code and at full scale of either sign | at most 1.6 | 1.5226 | V | fast | 1.5027 | 1.5226 | met on the schematic |
-| I/Q: LO-to-RF isolation at 90 GHz below the LO port power, trim at the middle code, worse mode, per mismatch sample | at least 25 | 33.256 | dB | tt sample 1 | 33.256 | 46.567 | met on the schematic |
-| I/Q: LO-to-RF isolation after the trim search, each mode with its own code pair, worse mode, per mismatch sample | at least 50 | 62.572 | dB | tt sample 3 | 62.572 | 69.254 | met on the schematic |
-| I/Q: LO-to-RF isolation at -40 and 85 C with the code pairs trimmed at 27 C, worse case, per mismatch sample | at least 40 | 51.363 | dB | tt sample 15 | 51.363 | 62.773 | met on the schematic |
-| I/Q: LO at RFOUT below the LO port with one trim axis at full scale, smaller axis, worse mode (the trim cancels a leak this far below the port) | at most 20 | 18.805 | dB | slow | 17.524 | 18.805 | met on the schematic |
-| I/Q: trim DAC largest differential nonlinearity of either channel over every code | at most 1 | 0.0045028 | LSB | fast | 0.0018474 | 0.0045028 | met |
-| I/Q: trim DAC largest differential nonlinearity, per mismatch sample | at most 1 | 0.26369 | LSB | tt sample 17 | 0.095303 | 0.26369 | met |
-| I/Q: upper-sideband conversion gain, low-power mode (stretch) | at least 6 | 9.947 | dB | tt | 9.947 | 9.947 | met on the schematic (stretch) |
-| I/Q: untrimmed image rejection (stretch) | at least 35 | 38.335 | dB | tt | 38.335 | 43.209 | met on the schematic (stretch) |
-| I/Q: LO-to-RF isolation after the trim search, per mismatch sample (stretch) | at least 60 | 62.572 | dB | tt sample 3 | 62.572 | 69.254 | met on the schematic (stretch) |
-| I/Q: output 1 dB compression, high-linearity mode (stretch) | at least 2 | 2.7115 | dBm | tt | 2.7115 | 2.7115 | met on the schematic (stretch) |
+| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20221 | dB | slow | 0.083959 | 0.20221 | met |
+| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0388 | dB | tt | 6.0388 | 6.0388 | met (stretch) |
+| Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.829 | dB | tt | 12.829 | 12.829 | met (stretch) |
+| I/Q: whole circuit up-converts to the upper sideband, both modes, typical corner | at least -3 | 9.8757 | dB | tt | 9.8757 | 9.8757 | met on the schematic |
+| I/Q: upper-sideband conversion gain, low-power mode | at least 0 | 8.9677 | dB | fast | 8.9677 | 10.496 | met on the schematic |
+| I/Q: lower sideband below the upper sideband, untrimmed image, worse mode | at least 30 | 38.825 | dB | tt | 38.825 | 44.526 | met on the schematic |
+| I/Q: lower sideband below the upper sideband, worse mode, per mismatch sample | at least 25 | 28.817 | dB | tt sample 20 | 28.817 | 42.489 | met on the schematic |
+| I/Q: supply power, high-linearity mode | at most 150 | 136.51 | mW | tt | 136.51 | 136.51 | met on the schematic |
+| I/Q: output 1 dB compression on the upper sideband, high-linearity mode | at least -4 | 1.2901 | dBm | slow | 1.2901 | 3.2626 | met on the schematic |
+| I/Q: largest collector-emitter voltage of any npn13G2, both modes, drive to 3 dB beyond input P1dB, trim at the middle code and at full scale of either sign | at most 1.6 | 1.5144 | V | slow | 1.4935 | 1.5144 | met on the schematic |
+| I/Q: LO-to-RF isolation at 90 GHz below the LO port power, trim at the middle code, worse mode, per mismatch sample | at least 25 | 29.801 | dB | tt sample 1 | 29.801 | 44.947 | met on the schematic |
+| I/Q: LO-to-RF isolation after the trim search, each mode with its own code pair, worse mode, per mismatch sample | at least 50 | 62.075 | dB | tt sample 3 | 62.075 | 70.45 | met on the schematic |
+| I/Q: LO-to-RF isolation at -40 and 85 C with the code pairs trimmed at 27 C, worse case, per mismatch sample | at least 40 | 51.308 | dB | tt sample 1 | 51.308 | 61.999 | met on the schematic |
+| I/Q: LO at RFOUT below the LO port with one trim axis at full scale, smaller axis, worse mode (the trim cancels a leak this far below the port) | at most 20 | 19.105 | dB | slow | 17.485 | 19.105 | met on the schematic |
+| I/Q: trim DAC largest differential nonlinearity of either channel over every code | at most 1 | 0.0054357 | LSB | fast | 0.003089 | 0.0054357 | met on the schematic |
+| I/Q: trim DAC largest differential nonlinearity, per mismatch sample | at most 1 | 0.28016 | LSB | tt sample 4 | 0.10488 | 0.28016 | met on the schematic |
+| I/Q: upper-sideband conversion gain, low-power mode (stretch) | at least 6 | 9.8757 | dB | tt | 9.8757 | 9.8757 | met on the schematic (stretch) |
+| I/Q: untrimmed image rejection (stretch) | at least 35 | 38.825 | dB | tt | 38.825 | 44.526 | met on the schematic (stretch) |
+| I/Q: LO-to-RF isolation after the trim search, per mismatch sample (stretch) | at least 60 | 62.075 | dB | tt sample 3 | 62.075 | 70.45 | met on the schematic (stretch) |
+| I/Q: output 1 dB compression, high-linearity mode (stretch) | at least 2 | 2.4016 | dBm | tt | 2.4016 | 2.4016 | met on the schematic (stretch) |
 | gm pair current, MODE at 0 V (low power near 10 mA, high linearity near 20 mA) | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
 | gm pair current, MODE open | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
 | gm pair current, MODE at VCC | at least 14 | 19.584 | mA | slow | 19.584 | 20.341 | met |
-| LO buffer pair current with a ground-referenced LO source | at least 3 | 5.5966 | mA | slow | 5.5966 | 7.1321 | met |
+| LO buffer pair current with a ground-referenced LO source | at least 3 | 5.5983 | mA | slow | 5.5983 | 7.1299 | met |
 | Largest V_CE of any npn13G2, supply and IREF ramped together | at most 1.6 | 1.3031 | V | fast | 1.3031 | 1.3031 | met |
 | Largest collector current of any npn13G2 while its V_CE is above 1.6 V, share of its operating current, IREF ramped with the supply | at most 1 | 0 | % | fast | 0 | 0 | met |
 | As above, IREF 1 us after the supply | at most 1 | 0.002996 | % | fast | 0.002996 | 0.002996 | met |
 | As above, IREF absent | at most 1 | 0.0029958 | % | fast | 0.0029958 | 0.0029958 | met |
 | Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 2.3893 | uA | fast | 2.3893 | 2.3893 | met |
-| Model: SSB conversion gain, low-power mode | at least -3 | 5.6803 | dB | fast | 5.6803 | 6.0572 | met |
-| Model: output 1 dB compression, high-linearity mode | at least -4 | -2.4519 | dBm | slow | -2.4519 | -0.14539 | met |
-| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.7197 | dB | tt | 4.7197 | 4.7197 | met |
+| I/Q: largest V_CE of any npn13G2, IREF ramped with or before VCC, VDDD before them, with them or absent | at most 1.6 | 1.3241 | V | fast | 1.3241 | 1.3241 | met on the schematic |
+| I/Q: largest collector current of any npn13G2 while its V_CE is above 1.6 V, share of its operating current, VCC 0.5 us before VDDD and IREF | at most 1 | 0.016411 | % | fast | 0.016411 | 0.016411 | met on the schematic |
+| I/Q: as above, VDDD 0.5 us before VCC and IREF | at most 1 | 0 | % | fast | 0 | 0 | met on the schematic |
+| I/Q: as above, IREF 0.5 us before VCC and VDDD | at most 1 | 0 | % | fast | 0 | 0 | met on the schematic |
+| I/Q: as above, IREF 1 us after VCC and VDDD | at most 1 | 0.015002 | % | fast | 0.015002 | 0.015002 | met on the schematic |
+| I/Q: as above, IREF absent | at most 1 | 0.003308 | % | fast | 0.003308 | 0.003308 | met on the schematic |
+| I/Q: as above, VDDD absent | at most 1 | 0 | % | fast | 0 | 0 | met on the schematic |
+| I/Q: supply current with IREF absent, so no npn13G2 conducts | at most 100 | 6.9806 | uA | fast | 6.9806 | 6.9806 | met on the schematic |
+| I/Q: current of either trim DAC with IREF absent, whatever VDDD and the code (a step is about 17 uA) | at most 1 | 0.39695 | uA | fast | 0.39695 | 0.39695 | met on the schematic |
+| I/Q: largest gate-source, drain-source or gate-drain voltage of any LV MOS of the trim DACs and their bias, every power-up order, both DACs at full scale of either sign | at most 1.32 | 1.3034 | V | fast | 1.3034 | 1.3034 | met on the schematic |
+| Model: SSB conversion gain, low-power mode | at least -3 | 5.6734 | dB | fast | 5.6734 | 6.053 | met |
+| Model: output 1 dB compression, high-linearity mode | at least -4 | -2.4487 | dBm | slow | -2.4487 | -0.14361 | met |
+| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.7212 | dB | tt | 4.7212 | 4.7212 | met |
 | Model: gain at 1.25 GHz IF above gain at 2.5 GHz IF | at least 5 | 5.6645 | dB | fast | 5.6645 | 7.078 | met |
 | Model: gain spread from 0.1 to 1.25 GHz IF | at most 2 | 1.5179 | dB | slow | 1.1745 | 1.5179 | met |
 | Model: largest gain rise toward higher IF from 0.1 to 1.25 GHz | at most 0.1 | 0 | dB | tt | 0 | 0 | met |
 | Model: gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.678 | dB | tt | 12.678 | 12.678 | met (stretch) |
-| I/Q: lower sideband below the upper sideband with both trim DACs at full scale of either sign, worse mode | at least 30 | 38.215 | dB | tt | 38.215 | 38.215 | met on the schematic |
+| I/Q: lower sideband below the upper sideband with both trim DACs at full scale of either sign, worse mode | at least 30 | 38.586 | dB | tt | 38.586 | 38.586 | met on the schematic |
 
-`signoff run signoff/core.toml` in the same run checks the drawn single core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults (a crossed LO pair, an IF shunt capacitor at half value, the quadrature split's outputs swapped and one trim DAC segment left open) are caught by function_tt, model_reject_2g5, iq_function_tt and iq_dac_dnl. `make test` took 52.9 min on 8 cores. Four I/Q ngspice processes found no operating point at first and ran again with gmin steps of two, as the design notes describe. `signoff/pending` lists the parts of the specification not built yet (the drawn I/Q core, the I/Q crossings, the trim register and its fault, the load-and-trim run, the I/Q model and datasheet) and the I/Q benches' CPU budget, which is not met: about 217 CPU-minutes against 150. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
+`signoff run signoff/core.toml` in the same run checks the drawn single core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults (a crossed LO pair, an IF shunt capacitor at half value, the quadrature split's outputs swapped and one trim DAC segment left open) are caught by function_tt, model_reject_2g5, iq_function_tt and iq_dac_dnl. Five `trim` processes found no operating point at first and ran again with gmin steps of two, as the design notes describe.
+
+The whole CI took 1528 s (25.5 min) on 8 cores and 197.8 CPU-minutes in all processes, within its budget of 200, so about 100 minutes on a 2-core machine. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the I/Q benches at four crossings of the corner ranges, where every row holds on the schematic except the trim range at ff_wcs (22.05 dB against at most 20 dB); the design notes give the table.
+
+`signoff/pending` lists what is still open: the drawn I/Q core with its extracted device count (IQ6), split drawing (IQ7) and DAC rail (IQ8), the trim register and its fault, the load-and-trim run, the I/Q model and datasheet, the floor of the trimmed figures (the trim runs at `reltol=1e-4` sit 69.6 dB below the LO port from a run at `reltol=1e-5` at worst, against 70 dB) and the trim range at the ff_wcs crossing. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
 
 ## Getting started
 

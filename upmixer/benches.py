@@ -22,24 +22,6 @@ COMPRESSION_GUESS = {"tt": {0: -10.8, 1: -7.2}, "slow": {0: -11.9, 1: -7.8}, "fa
 IF_TONES = {"1g25": post.BAND[1], "3g75": post.REJECT[1]}
 
 
-def drive_steps(levels, stop, stem, vectors):
-    """Control section that steps the IF drive and writes one file a step (for the model bench)."""
-    steps = " ".join(str(level) for level in levels)
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-foreach level {steps}
-  alterparam pif=$level
-  reset
-  tran 0.25p {stop} 0 0.25p
-  set name = {stem}_{{$level}}.txt
-  wrdata $name {vectors}
-  destroy all
-end
-.endc
-"""
-
-
 def compression_run(mode, level):
     """One drive step as (folder, deck text, outputs)."""
     return f"mode{mode}_{level}", decks.copy("compression", mode_high=mode, pif=level), [f"compression_mode{mode}_{level}.txt"]

@@ -98,7 +98,7 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/
 
 `signoff run signoff/core.toml` in the same run checks the drawn single core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults (a crossed LO pair, an IF shunt capacitor at half value, the quadrature split's outputs swapped and one trim DAC segment left open) are caught by function_tt, model_reject_2g5, iq_function_tt and iq_dac_dnl. Five `trim` processes found no operating point at first and ran again with gmin steps of two, as the design notes describe.
 
-The whole CI took 1528 s (25.5 min) on 8 cores and 197.8 CPU-minutes in all processes, within its budget of 200, so about 100 minutes on a 2-core machine. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the I/Q benches at four crossings of the corner ranges, where every row holds on the schematic except the trim range at ff_wcs (22.05 dB against at most 20 dB); the design notes give the table.
+The whole CI took 1528 s (25.5 min) on 8 cores and 197.8 CPU-minutes in all processes, within its budget of 200, so about 100 minutes on a 2-core machine. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the I/Q benches at four crossings of the corner ranges, where every row holds on the schematic except the trim range at ff_wcs (22.05 dB against at most 20 dB). The design notes give the table.
 
 `signoff/pending` lists what is still open: the drawn I/Q core with its extracted device count (IQ6), split drawing (IQ7) and DAC rail (IQ8), the trim register and its fault, the load-and-trim run, the I/Q model and datasheet, the floor of the trimmed figures (the trim runs at `reltol=1e-4` sit 69.6 dB below the LO port from a run at `reltol=1e-5` at worst, against 70 dB) and the trim range at the ff_wcs crossing. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
 

@@ -19,6 +19,7 @@ NDUT ifp ifn lop lon rfout iref mode vcc 0 mixer
 + r_out={r_out} r_iref={r_iref} i_lp={i_lp} i_hl={i_hl}
 
 * IF tones in series, each at EMF emf, in Newman's phases of the 80-tone grid to keep the crest low
+* Generated: the VIF lines are the output of python3 -m upmixer.modelbench grid_sources.
 VIF0 ifa ifs1 SIN(0 {emf} 5e+07 0 0 0)
 VIF1 ifs1 ifs2 SIN(0 {emf} 1e+08 0 0 2.25)
 VIF2 ifs2 ifs3 SIN(0 {emf} 1.5e+08 0 0 9)

@@ -269,6 +269,11 @@ def test_grid_deck_holds_the_grid():
     assert f"emf={model.emf_from_dbm(modelbench.GRID_DBM):.6g}" in default
 
 
+def test_grid_deck_sources_are_their_generator_output():
+    written = [line for line in deck_lines("model_filter_grid") if line.startswith("VIF")]
+    assert written == modelbench.grid_sources().splitlines()
+
+
 def test_sweep_control_writes_each_step(tmp_path):
     """The sweep deck's own control section on a divider, to check its step files and drives."""
     text = (decks.BENCHES / "model_sweep.sp").read_text()

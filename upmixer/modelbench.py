@@ -51,16 +51,26 @@ def tag(freq):
     return f"{freq / 1e9:g}".replace(".", "g") if freq % 1e9 else f"{freq / 1e9:g}g"
 
 
-def if_sources(tones):
-    """IF tones in series between ifa and ifb, each with its EMF for the given available power, for the model records."""
+def if_sources(tones, emf=None):
+    """IF tones in series between ifa and ifb, each with its EMF for the given available power,
+    or with the deck expression `emf` in place of every EMF."""
     if not tones:
         return "VIF ifa ifb 0\n"
     lines = []
     for number, (freq, dbm, phase) in enumerate(tones):
         plus = "ifa" if number == 0 else f"ifs{number}"
         minus = "ifb" if number == len(tones) - 1 else f"ifs{number + 1}"
-        lines.append(f"VIF{number} {plus} {minus} SIN(0 {model.emf_from_dbm(dbm):.6g} {freq:.6g} 0 0 {phase:.4g})")
+        amplitude = emf if emf is not None else f"{model.emf_from_dbm(dbm):.6g}"
+        lines.append(f"VIF{number} {plus} {minus} SIN(0 {amplitude} {freq:.6g} 0 0 {phase:.4g})")
     return "\n".join(lines) + "\n"
+
+
+def grid_sources():
+    """The IF sources of benches/model_filter_grid.sp: the grid less the tone apart, in Newman's
+    phases of the whole grid, each at the deck's EMF."""
+    count = len(GRID_TONES)
+    tones = [(freq, GRID_DBM, newman_phase(number, count)) for number, freq in enumerate(GRID_TONES) if freq != GRID_APART]
+    return if_sources(tones, emf="{emf}")
 
 
 # Deck parameters
@@ -329,8 +339,12 @@ BENCHES = {"model": model_bench, "model_filter": filter_bench}
 
 
 def main(argv):
+    # print the grid deck's source lines, which the deck holds as written
+    if argv[1:] == ["grid_sources"]:
+        print(grid_sources(), end="")
+        return
     if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: python3 -m upmixer.modelbench {{{'|'.join(BENCHES)}}}")
+        sys.exit(f"usage: python3 -m upmixer.modelbench {{{'|'.join(BENCHES)}|grid_sources}}")
     BENCHES[argv[1]](Path(os.environ["SIGNOFF_DIR"]))
 
 

@@ -15,12 +15,12 @@ CONFIG = "benches/crossings.toml"
 OUT = Path("build/crossings")
 TABLE = OUT / "crossings.rst"
 
-CROSSINGS = ("cold_high", "hot_low", "ss_bcs", "ff_wcs")
-BENCHES = ("mode_pin", "powerup", "conversion", "if_response", "iq_conversion", "iq_compression", "trim", "trim_dac", "iq_powerup")
+CROSSINGS = ("cold_high", "hot_low", "ss_bcs", "ff_wcs", "slow_hot", "slow_hot_high")
+BENCHES = ("mode_pin", "powerup", "conversion", "compression", "if_response", "iq_conversion", "iq_compression", "trim", "trim_dac", "iq_powerup")
 WORKERS = 3
 
 # benches that already run their decks side by side, one ngspice each
-SIDE_BY_SIDE = ("powerup", "if_response", "iq_conversion", "iq_compression", "trim", "iq_powerup")
+SIDE_BY_SIDE = ("powerup", "compression", "if_response", "iq_conversion", "iq_compression", "trim", "iq_powerup")
 
 # signoff sim prints "row NAME, STATUS: ..." for every row it judged
 STATUS = re.compile(r"^row ([\w.+-]+), (met|missed|measured|not measured)\b", re.M)

@@ -9,7 +9,7 @@ XQ2 qbp lin t gnd npn13G2 Nx=4
 * loads set the quad base level
 XRL1 vcc qbn gnd rsil w=5u l=79.4u  $ 113 ohm, 0.34 V drop at 3 mA, 5 um for the contacts at up to 3.6 mA
 XRL2 vcc qbp gnd rsil w=5u l=79.4u
-XRSH qbp qbn gnd rsil w=2u l=70u  $ 250 ohm, DC neutral, sets the quad drive
+XRSH qbp qbn gnd rsil w=0.5u l=50u  $ 700 ohm, DC neutral, sets the quad drive; narrow, so that little substrate capacitance loads the bases
 
 * PTAT tail
 XQT1 t tbias et gnd npn13G2 Nx=10  $ 20 units at the 4.8 mA/um2 of the reference (device tables)

@@ -8,9 +8,9 @@ RPA pa ct 0.96
 LPB ct pb 13.16p
 RPB pb outn 0.96
 
-* The centre-tap feed drops the quad collectors by 0.1 V in high-linearity
+* The centre-tap feed drops the quad collectors by 0.13 V in high-linearity
 * mode, which keeps quad V_CE below 1.6 V at 3 dB past compression.
-XRCT vcc ct gnd rsil w=30u l=20.15u  $ 5 ohm, 21 mA high linearity, 11 mA low power: 30 um for the contacts
+XRCT vcc ct gnd rsil w=30u l=24.18u  $ 6 ohm, 21 mA high linearity, 11 mA low power: 30 um for the contacts
 XCCT ct gnd cap_cmim w=40u l=40u  $ 2.4 pF
 
 * secondary, 1:1

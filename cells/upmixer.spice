@@ -9,7 +9,7 @@
 
 Xif ifp ifn bgp bgn vbgm gnd if_network
 Xlo lop lon lip lin vblo gnd lo_network
-Xtank qbp qbn lo_tank
+Xtank qbp qbn lo_tank inductance=37p  $ tuned with the drawn quad bases for the most drive at the wcs corners
 Xbalun outp outn vcc rfout gnd out_balun
 Xcore vcc gnd iref mode bgp bgn vbgm lip lin vblo qbp qbn outp outn upmixer_core
 

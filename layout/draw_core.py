@@ -16,7 +16,7 @@ SIZES = {
     "quad": ("npn13G2", {"Nx": 2}),
     "pair": ("npn13G2", {"Nx": 4}),
     "load": ("rsil", {"w": 5, "l": 79.4}),
-    "shunt": ("rsil", {"w": 2, "l": 70}),
+    "shunt": ("rsil", {"w": 0.5, "l": 50}),
     "tail": ("npn13G2", {"Nx": 10}),
     "tail_emitter": ("rsil", {"w": 10, "l": 22.57}),
     "tail_keep_alive": ("nmosHV", {"w": 20, "l": 1, "ng": 2}),
@@ -631,17 +631,21 @@ def core(layout):
     spines = quad_ports["spines"]
     inner = quad_ports["lo"][0, "qbn"]
     near, far = rsil_heads("shunt", device(top, "shunt", inner.right - SIZES["shunt"][1]["l"] - 0.35, NORTH - 0.7, False, 3))
-    stack(top, "M1", "M3", near.left - 1.0, near.bottom + 0.2, near.right, near.top - 0.2)
-    below = near.bottom - 1.6
-    rect(top, "M3", near.left - 1.0, below, near.left - 0.05, near.top - 0.2)
+
+    # widen the via pads of the narrow heads to 0.9 um
+    middle = near.center().y
+    low, high = middle - 0.45, middle + 0.45
+    stack(top, "M1", "M3", near.left - 1.0, low, near.right, high)
+    below = low - 1.8
+    rect(top, "M3", near.left - 1.0, below, near.left - 0.05, high)
     rect(top, "M3", near.left - 1.0, below, spines["qbp"].right, below + 1.0)
-    stack(top, "M1", "M3", far.left, far.bottom + 0.2, far.right + 1.0, far.top - 0.2)
-    rect(top, "M3", far.right - 0.2, inner.bottom, far.right + 1.0, far.top - 0.2)
+    stack(top, "M1", "M3", far.left, low, far.right + 1.0, high)
+    rect(top, "M3", far.right - 0.2, inner.bottom, far.right + 1.0, high)
 
     # bring qbp and qbn to the top edge over their spines, where the LO tank attaches
     qbp, qbn = spines["qbp"], spines["qbn_inner"]
     rect(top, "M3", qbp.right - 1.0, qbp.top, qbp.right, below + 1.0)
-    rect(top, "M3", near.left - 1.0, near.top - 0.2, near.left - 0.05, NORTH)
+    rect(top, "M3", near.left - 1.0, high, near.left - 0.05, NORTH)
     label(top, "M3", "qbp", near.left - 0.5, NORTH - 0.5)
     stack(top, "M3", "M4", qbn.left, qbn.top - 1.0, qbn.left + 1.0, qbn.top)
     rect(top, "M4", qbn.left, qbn.top - 1.0, qbn.left + 1.0, NORTH)

@@ -225,158 +225,295 @@ Crossings of the corner ranges
 
 The locked corners pair low supply with cold and high supply with hot, and
 move the passives and bipolars with the MOS process. ``make crossings``
-runs the block benches at four crossings: cold_high (slow corner at
+runs the block benches at six crossings: cold_high (slow corner at
 2.6 V), hot_low (fast corner at 2.2 V), ss_bcs (ss MOS with bcs resistors,
-capacitors and bipolars, 2.2 V, -40 C) and ff_wcs (ff MOS with wcs
-passives and bipolars, 2.6 V, 85 C). The run below is ``python3 -m
-upmixer.crossings`` on the extracted core of commit b452a32 (the work tree
-differed only in documents), 16 runs in 35 min.
+capacitors and bipolars, 2.2 V, -40 C), ff_wcs (ff MOS with wcs passives
+and bipolars, 2.6 V, 85 C), and slow_hot and slow_hot_high (the slow
+corner at 85 C, at 2.2 and 2.6 V). The run below is ``python3 -m
+upmixer.crossings mode_pin powerup conversion compression if_response``
+on the extracted core of commit 45eac37, 30 runs in 43 min on 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Row
+     - Figure
      - Limit
      - cold_high
      - hot_low
      - ss_bcs
      - ff_wcs
+     - slow_hot
+     - slow_hot_high
    * - mode_pin
      - mode_low
+     - gm_case0_ma
      - at most 14
      - 10.141 met
      - 9.6427 met
      - 9.8786 met
      - 9.3915 met
+     - 9.0116 met
+     - 9.2686 met
    * - mode_pin
      - mode_open
+     - gm_case1_ma
      - at most 14
      - 10.141 met
      - 9.6427 met
      - 9.8786 met
      - 9.3915 met
+     - 9.0116 met
+     - 9.2686 met
    * - mode_pin
      - mode_high
+     - gm_case2_ma
      - at least 14
-     - 20.353 met
+     - 20.352 met
      - 19.599 met
      - 20.019 met
      - 18.803 met
+     - 17.809 met
+     - 18.527 met
    * - powerup
      - powerup_vce
+     - vce_powerup_present_v
      - at most 1.6
-     - 1.3168 met
+     - 1.3165 met
      - 1.1318 met
-     - 1.2095 met
+     - 1.2096 met
      - 1.3751 met
+     - 1.3668 met
+     - 1.3713 met
    * - powerup
      - powerup_stress_present
+     - stress_present_pct
      - at most 1
+     - 0 met
+     - 0 met
      - 0 met
      - 0 met
      - 0 met
      - 0 met
    * - powerup
      - powerup_stress_late
+     - stress_late_pct
      - at most 1
-     - 0.0037111 met
+     - 0.0037119 met
      - 0.0026443 met
      - 0.00036885 met
      - 0.090702 met
+     - 0.0035914 met
+     - 0.22188 met
    * - powerup
      - powerup_stress_absent
+     - stress_absent_pct
      - at most 1
-     - 0.0037127 met
+     - 0.0037099 met
      - 0.0026441 met
-     - 1.6808e-05 met
-     - 0.0040719 met
+     - 1.3549e-05 met
+     - 0.004066 met
+     - 0.0035893 met
+     - 0.0041206 met
    * - powerup
      - powerup_no_reference
+     - idd_powerup_absent_ua
      - at most 100
-     - 2.761 met
-     - 1.7097 met
-     - 1.8401 met
-     - 3.4787 met
+     - 2.765 met
+     - 1.7085 met
+     - 1.8453 met
+     - 3.4772 met
+     - 2.4618 met
+     - 2.954 met
    * - conversion
      - function_tt
+     - cg_min_db
      - at least -3
-     - 6.2269 met
-     - 5.5559 met
-     - 8.7299 met
-     - 2.7334 met
+     - 6.879 met
+     - 5.7197 met
+     - 9.1331 met
+     - 3.2046 met
+     - 2.9878 met
+     - 3.1489 met
    * - conversion
      - function
+     - cg_min_db
      - at least -3
-     - 6.2269 met
-     - 5.5559 met
-     - 8.7299 met
-     - 2.7334 met
+     - 6.879 met
+     - 5.7197 met
+     - 9.1331 met
+     - 3.2046 met
+     - 2.9878 met
+     - 3.1489 met
    * - conversion
      - cg_lp
+     - cg_lp_db
      - at least -3
-     - 6.2269 met
-     - 5.5559 met
-     - 8.7299 met
-     - 2.7334 met
+     - 6.879 met
+     - 5.7197 met
+     - 9.1331 met
+     - 3.2046 met
+     - 2.9878 met
+     - 3.1489 met
    * - conversion
      - power_hl
+     - power_hl_mw
      - at most 75
-     - 75.875 missed
-     - 65.218 met
-     - 65.49 met
-     - 71.482 met
+     - 75.936 missed
+     - 65.241 met
+     - 65.559 met
+     - 71.52 met
+     - 57.674 met
+     - 70.63 met
    * - conversion
      - cg_lp_stretch
+     - cg_lp_db
      - at least 2 (stretch)
-     - 6.2269 met
-     - 5.5559 met
-     - 8.7299 met
-     - 2.7334 met
+     - 6.879 met
+     - 5.7197 met
+     - 9.1331 met
+     - 3.2046 met
+     - 2.9878 met
+     - 3.1489 met
    * - conversion
      - lo_tail_grounded_source
+     - lo_tail_lp_ma
      - at least 3
-     - 5.8691 met
-     - 6.9573 met
-     - 6.7207 met
-     - 5.7072 met
+     - 5.8731 met
+     - 6.9568 met
+     - 6.7195 met
+     - 5.7129 met
+     - 5.5095 met
+     - 5.6743 met
+   * - compression
+     - op1db_hl
+     - op1db_hl_dbm
+     - at least -4
+     - -1.1456 met
+     - -0.022785 met
+     - 0.2848 met
+     - -3.2656 met
+     - -3.6973 met
+     - -3.368 met
+   * - compression
+     - op1db_step
+     - op1db_step_db
+     - at least 3
+     - 4.8787 met
+     - 5.1165 met
+     - 5.2177 met
+     - 4.0097 met
+     - 3.9706 met
+     - 4.0163 met
+   * - compression
+     - vce_max
+     - vce_max_v
+     - at most 1.6
+     - 1.5052 met
+     - 1.5096 met
+     - 1.5298 met
+     - 1.4334 met
+     - 1.4137 met
+     - 1.4284 met
    * - if_response
      - if_reject_2g5
+     - reject_2g5_db
      - at least 5
-     - 7.2198 met
-     - 5.6024 met
-     - 5.6004 met
-     - 7.2061 met
+     - 7.255 met
+     - 5.644 met
+     - 5.6629 met
+     - 7.2282 met
+     - 7.244 met
+     - 7.2285 met
    * - if_response
      - if_flatness
+     - flatness_db
      - at most 2
-     - 1.6582 met
-     - 1.1155 met
-     - 1.1038 met
-     - 1.657 met
+     - 1.6406 met
+     - 1.0936 met
+     - 1.0705 met
+     - 1.6407 met
+     - 1.6386 met
+     - 1.6403 met
    * - if_response
      - if_monotonic
+     - rise_db
      - at most 0.1
-     - 0 met
-     - 0.0048435 met
-     - 0.0067472 met
-     - 0 met
+     - 0.015137 met
+     - 0.010173 met
+     - 0.017745 met
+     - 0.0064906 met
+     - 0.0030703 met
+     - 0.0065749 met
    * - if_response
      - if_reject_3g75
+     - reject_3g75_db
      - at least 12 (stretch)
-     - 13.832 met
-     - 11.563 missed
-     - 11.551 missed
-     - 13.825 met
+     - 13.868 met
+     - 11.616 missed
+     - 11.631 missed
+     - 13.851 met
+     - 13.864 met
+     - 13.851 met
 
 Every row of the specification holds where it is specified. Two figures
 pass their limit only at the corners the specification names. Supply power
 in high-linearity mode reaches 75.9 mW at cold_high, against the 75 mW
 that is specified at the typical corner alone, because the supply is
 2.6 V. The 3.75 GHz rejection, a stretch row at the typical corner, reads
-11.6 dB at the two crossings with bcs capacitors. The gain is lowest at
-ff_wcs (2.73 dB), where the slow bipolars run hot, and still 5.7 dB above
-the row.
+11.6 dB at the two crossings with bcs capacitors. Gain and high-linearity
+OP1dB are lowest where the wcs bipolars run hot (slow_hot, slow_hot_high
+and ff_wcs), 3.0 dB and -3.70 dBm at slow_hot.
+
+High-linearity compression short with the slow bipolars hot
+-----------------------------------------------------------
+
+No locked corner or crossing put the wcs bipolars hot in ``compression``.
+With slow_hot added, ``signoff sim benches/crossings.toml compression
+--corner slow_hot`` on the extracted core of commit 78c6438 gave a
+high-linearity OP1dB of -4.20 dBm against the -4 dBm row, from 2.86 dB of
+small-signal gain and an input P1dB of -6.06 dBm. At the slow corner the
+same core gives 6.35 dB and -7.75 dBm. slow_hot_high gave -3.89 dBm.
+
+Hot, the wcs bipolars lose gain at 91 GHz, in the quad and in the gm pair
+alike. Runs of one -30 dBm step on copies of the extracted netlist, with
+one group of devices at a time raised by 125 K from the slow corner, cost
+1.6 dB with the quad hot and 1.8 dB with the gm pair hot, although its
+current then rose by a third with the replica still cold. The gm pair's
+current also falls from 19.6 to 17.8 mA, because its forty bases draw
+61 uA from the replica's feed at a current gain of 290. The quad drive at
+slow_hot is 0.24 V peak differential, against 0.31 V at the typical corner,
+and the gain there rose by 0.67 dB per dB of drive. The DC-neutral shunt
+across the quad bases was 250 ohm in a 2 um wide rsil, whose substrate
+capacitance loaded the bases as well.
+
+The shunt is now 700 ohm in a 0.5 um wide rsil, and the LO tank moved from
+40 to 37 pH, where the drive at the wcs corners is largest. The extra drive
+also raised the gain with fast transistors cold. ``compression`` at an ff,
+bcs, 2.6 V, -40 C corner (a scratch configuration, not a crossing) gave a
+largest V_CE of 1.603 V at the -5 dBm step, the first past
+iP1dB + 3 dB, where commit 78c6438 gave 1.584 V. The balun's centre-tap
+feed went from 5 to 6 ohm, which lowers the quad collectors by 0.13 V in
+high-linearity mode, and that corner then gave 1.585 V. The shunt carries
+no DC and the LO current only, @@SHUNT@@ mA peak at the fast corner.
+
+Tried and not kept, each on copies of the extracted netlist at slow_hot:
+
+- a 20 % larger LO tail with the loads scaled down to hold the quad base
+  level gave -3.43 dBm, with 72.9 mW at the typical corner against
+  70.1 mW;
+- the narrow shunt with the tank at 40 pH gave -3.56 dBm, but 23 % more
+  drive at the typical corner moved the worst LO isolation sample from
+  28.63 to 26.88 dB;
+- the narrow shunt with the tank at 35 pH gave -3.77 dBm;
+- a 10 % larger gm current gave -3.77 dBm, with 4.8 mW more at the
+  typical corner;
+- a smaller quad (Nx 6 or 4 a switch) or LO buffer pair (Nx 3 or 2) gave
+  less gain.
+
+The crossings run above is on the final circuit. At the locked corners the
+whole run of ``.ci/run`` below gives the figures of the datasheet.
 
 Compression read against a compressed step
 -------------------------------------------
@@ -1478,6 +1615,22 @@ and 0.020 %, the supply current with IREF absent 5.1 and 8.2 uA, either
 DAC's current 0.139 and 0.238 uA, and the largest LV MOS voltage 1.076
 and 1.309 V. The first crossings run, before the gm hold, is in I/Q
 power-up and the LO tail hold.
+
+The I/Q benches ran at slow_hot and slow_hot_high apart from the table,
+as ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples
+0`` for each I/Q bench and both crossings at commit 45eac37 (the I/Q core is the same
+as at commit 4921b12). Two rows miss there. The trim range is 22.12 and
+22.00 dB below the LO port, as at ff_wcs, with 0.196 and 0.198 V of quad
+drive in high-linearity mode. The largest LV voltage of the power-up is
+1.336 V at slow_hot_high, against at most 1.32 V, across the I DAC's
+plus-side keeper 134 ns into the supply ramp with VDDD absent (1.205 V
+with VDDD first). Both stay on the open list. The other rows hold: low-power
+gain 5.33 and 5.52 dB, image 46.7 and 46.1 dB, high-linearity OP1dB -2.15
+and -1.77 dBm, largest V_CE 1.511 and 1.522 V, largest DNL 0.033 and
+0.004 LSB, and power-up stress 0.023 % at most. The image at full scale has
+no figure at a crossing. With IREF absent either DAC carries tens of pA
+there, which signoff takes for a figure printed without its unit's prefix,
+so the bench lists that figure in ``as_printed``.
 
 CPU-minutes per bench
 ---------------------

@@ -299,6 +299,12 @@ fast corners unless a row names fewer.
      - The CI's own CPU-minute total and ``make cputime``: 197.8
        CPU-minutes and 1528 s on 8 cores for the whole run of commit
        c78ce37 (design notes, CPU-minutes per bench)
+   * - R25
+     - medium
+     - With the slow bipolars hot, high-linearity OP1dB was -4.20 dBm.
+     - A 700 ohm, 0.5 um shunt, a 37 pH LO tank and a 6 ohm centre-tap
+       feed.
+     - ``compression`` at slow_hot and slow_hot_high (``make crossings``)
    * - IQ6
      - high
      - The extraction merges each quad switch's four Nx 2 devices into one

@@ -57,7 +57,8 @@ Ports
    * - IREF
      - input
      - 100 uA into the chip
-     - sets every bias current; without it the core is held off
+     - sets every bias current; without it the core is held off; keep it
+       while VCC is up
    * - MODE
      - input
      - below 0.4 V or open for low power, above 1.6 V for high linearity
@@ -115,15 +116,19 @@ about 200 ns after the others. No npn13G2 carries more than 1 % of its
 operating current while its V_CE is above 1.6 V in any of these orders.
 ``powerup`` on the extracted core at the fast corner, both modes, gives at
 most 0.003 % with IREF late or absent, a largest V_CE of 1.303 V
-with IREF ramped with the supply, and 2.4 uA of supply current
+with IREF ramped with the supply over 100 ns, and 2.4 uA of supply current
 without IREF.
 
 The design has no feedback amplifier and no self-biased block. Every bias
 current is mirrored from IREF, and the LO buffer and gm pair are open-loop
 stages, so there is no loop whose stability must be shown and no
-zero-current state from which a block must start. The power-up rows above
-cover the only sequencing hazard, the V_CE of the bipolars while the
-supply and IREF arrive.
+zero-current state from which a block must start.
+
+Keep IREF flowing while VCC is up, and remove VCC before or with IREF. If
+IREF is removed first, the LO buffer is held before the gm pair, and the gm
+pair then conducts above 1.6 V of V_CE. At the fast corner, with VCC up
+and no LO, IREF falling to zero in 10 ns or in 1 us fails the 1 % criterion
+above in either mode.
 
 Performance
 -----------

@@ -305,6 +305,13 @@ fast corners unless a row names fewer.
      - A 700 ohm, 0.5 um shunt, a 37 pH LO tank and a 6 ohm centre-tap
        feed.
      - ``compression`` at slow_hot and slow_hot_high (``make crossings``)
+   * - R26
+     - medium
+     - The datasheet let IREF go while VCC is up. The gm pair then conducts
+       above 1.6 V of V_CE.
+     - The datasheet and README ask for IREF while VCC is up, and for VCC
+       to go before or with IREF.
+     - Documents only
    * - IQ6
      - high
      - The extraction merges each quad switch's four Nx 2 devices into one

@@ -127,7 +127,7 @@ Both commands install the Python packages in `requirements.txt` first, draw the 
 | IFP, IFN | input | DC about 1.0 V, set on chip | 100 ohm differential source, floating or AC-coupled |
 | LOP, LON | input | 3 dBm available at 90 GHz | 100 ohm differential source, AC-coupled on chip |
 | RFOUT | output | 50 ohm single-ended | balun secondary, other end grounded |
-| IREF | input | 100 uA into the chip | may come before, with or after VCC; without it the core is held off |
+| IREF | input | 100 uA into the chip | may come before, with or after VCC; without it the core is held off; keep it while VCC is up |
 | MODE | input | below 0.4 V low power, above 1.6 V high linearity | 100 kohm pull-down, so an open pin selects low power |
 | VCC, GND | supply | 2.2 to 2.6 V | |
 

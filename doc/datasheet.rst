@@ -26,10 +26,10 @@ network, LO tank and balun are lumped models with a stated Q in the top
 cell ``upmixer``, with estimated loads for the wires to the core.
 
 Every figure on this page names its source. Extracted-layout figures come
-from ``signoff run signoff/upmixer.toml`` on commit 2332577, which
+from ``signoff run signoff/upmixer.toml`` on commit a088810, which
 simulates the netlist that signoff extracts from the drawn core (devices
 and wiring capacitance) inside the lumped networks. Model figures come
-from ``make model-records`` on commit 2332577, which fits the
+from ``make model-records`` on commit a088810, which fits the
 Verilog-A model from the extracted transistors at each corner.
 
 Ports
@@ -135,7 +135,7 @@ Performance
 
 Each figure is the worse of the two modes where no mode is named. The last
 column gives the source: X for the extracted layout
-(``signoff run signoff/upmixer.toml``, commit 2332577) and M for the model,
+(``signoff run signoff/upmixer.toml``, commit a088810) and M for the model,
 from the ``model`` bench of the same run and, for OIP3, from
 ``make model-records`` on the same commit.
 
@@ -151,113 +151,113 @@ from the ``model`` bench of the same run and, for OIP3, from
      - Source
    * - SSB conversion gain, low power
      - at least -3
-     - 6.04
-     - 6.04
-     - 5.71
+     - 6.70
+     - 6.46
+     - 5.87
      - dB
      - X
    * - SSB conversion gain, high linearity
      -
-     - 6.34
-     - 7.17
-     - 7.51
+     - 7.12
+     - 7.80
+     - 7.97
      - dB
      - X
    * - Output P1dB, high linearity
      - at least -4
-     - -2.41
-     - -1.01
-     - -0.14
+     - -1.55
+     - -0.67
+     - 0.24
      - dBm
      - X
    * - Output P1dB, low power
      -
-     - -6.85
-     - -5.81
-     - -5.14
+     - -6.40
+     - -5.35
+     - -4.88
      - dBm
      - X
    * - OP1dB step between modes
      - at least 3 (tt)
-     - 4.44
-     - 4.80
-     - 5.00
+     - 4.85
+     - 4.68
+     - 5.11
      - dB
      - X
    * - OIP3, high linearity
      -
-     - 7.28
-     - 8.66
-     - 9.66
+     - 8.14
+     - 9.04
+     - 10.02
      - dBm
      - M
    * - OIP3, low power
      -
-     - 3.03
-     - 3.90
-     - 4.58
+     - 3.53
+     - 4.37
+     - 4.84
      - dBm
      - M
    * - Gain spread, 0.1 to 1.25 GHz IF
      - at most 2
-     - 1.66
-     - 1.37
-     - 1.12
+     - 1.64
+     - 1.33
+     - 1.10
      - dB
      - X
    * - Largest gain rise toward higher IF
      - at most 0.1
-     - 0
-     - 0
-     - 0.006
+     - 0.011
+     - 0.003
+     - 0.013
      - dB
      - X
    * - Rejection at 2.5 GHz IF
      - at least 5
-     - 7.23
-     - 6.44
-     - 5.60
+     - 7.26
+     - 6.48
+     - 5.62
      - dB
      - X
    * - Rejection at 3.75 GHz IF
      - at least 12 (tt, stretch)
-     - 13.84
-     - 12.78
-     - 11.57
+     - 13.88
+     - 12.82
+     - 11.60
      - dB
      - X
    * - LO-to-RF isolation, worst of 20 mismatch samples
      - at least 25 (tt)
      -
-     - 28.6
+     - 28.0
      -
      - dB
      - X
    * - Largest V_CE to 3 dB past input P1dB
      - at most 1.6
-     - 1.482
-     - 1.516
-     - 1.545
+     - 1.481
+     - 1.501
+     - 1.527
      - V
      - X
    * - Supply power, high linearity
      - at most 75 (tt)
-     - 61.7
-     - 70.1
+     - 61.8
+     - 70.2
      - 79.7
      - mW
      - X
    * - Supply power, low power
      -
      - 39.5
-     - 45.1
+     - 45.2
      - 51.6
      - mW
      - X
    * - Model against transistors, conversion gain
      - at most 1
      - 0.20
-     - 0.10
+     - 0.09
      - 0.08
      - dB
      - M and X
@@ -266,17 +266,18 @@ IF response
 -----------
 
 The IF low-pass sets the response. At the typical corner the gain falls
-by 1.37 dB from 0.1 to 1.25 GHz without a rise, and the gain at 2.5 GHz,
-where the DAC's second harmonic lands, is 6.44 dB below that at 1.25 GHz. The lines below are the
+by 1.33 dB from 0.1 to 1.25 GHz, rising by no more than 0.003 dB, and the
+gain at 2.5 GHz, where the DAC's second harmonic lands, is 6.48 dB below
+that at 1.25 GHz. The lines below are the
 model's long sweep, 500 tones from 10 MHz to 5 GHz, and the points are the
 extracted transistors on the 50 MHz grid of ``if_response``.
 
 .. figure:: plots/if_response.png
 
    Conversion gain against IF frequency at the typical corner. Points:
-   extracted layout, -40 dBm a tone (``if_response``, commit 2332577).
+   extracted layout, -40 dBm a tone (``if_response``, commit a088810).
    Lines: model, -60 dBm a tone (``make model-records``, commit
-   2332577). Drawn by ``python3 -m upmixer.plots
+   a088810). Drawn by ``python3 -m upmixer.plots
    build/signoff/upmixer/spec --records build/model/records``.
 
 The model's sweep at every corner, with the transistor points of its own
@@ -303,51 +304,51 @@ OIP3 is an estimate. It sits 9 to 10 dB above OP1dB, as a tanh predicts.
      - Unit
      - Source
    * - Input P1dB, high linearity
-     - -7.75
-     - -7.18
-     - -6.64
+     - -7.67
+     - -7.48
+     - -6.73
      - dBm
      - X
    * - Output P1dB, high linearity
-     - -2.41
-     - -1.01
-     - -0.14
+     - -1.55
+     - -0.67
+     - 0.24
      - dBm
      - X
    * - Output P1dB, high linearity, model
-     - -2.45
-     - -1.12
-     - -0.15
+     - -1.60
+     - -0.74
+     - 0.22
      - dBm
      - M
    * - OIP3, high linearity
-     - 7.28
-     - 8.66
-     - 9.66
+     - 8.14
+     - 9.04
+     - 10.02
      - dBm
      - M
    * - Input P1dB, low power
-     - -11.89
-     - -10.85
-     - -9.84
+     - -12.10
+     - -10.81
+     - -9.75
      - dBm
      - X
    * - Output P1dB, low power
-     - -6.85
-     - -5.81
-     - -5.14
+     - -6.40
+     - -5.35
+     - -4.88
      - dBm
      - X
    * - Output P1dB, low power, model
-     - -6.67
-     - -5.84
-     - -5.19
+     - -6.15
+     - -5.37
+     - -4.94
      - dBm
      - M
    * - OIP3, low power
-     - 3.03
-     - 3.90
-     - 4.58
+     - 3.53
+     - 4.37
+     - 4.84
      - dBm
      - M
 
@@ -357,28 +358,31 @@ and its OIP3 rows are the estimates at -30 dBm a tone.
 .. figure:: plots/compression.png
 
    Output power at 91.25 GHz against available IF power at the typical
-   corner (``compression``, extracted layout, commit 2332577). Drawn by
-   the command above.
+   corner (extracted layout, commit a088810). Every step of the
+   ``compression`` bench's grid was run for this plot in a scratch copy,
+   since the bench runs only the steps its figures read. Drawn by the
+   command above.
 
 .. figure:: plots/model_linearity.png
 
    The model's compression and third-order products at the typical corner
-   (``make model-records``, commit 2332577).
+   (``make model-records``, commit a088810).
 
 LO isolation
 ------------
 
 LO-to-RF isolation is run with the 20 fixed-seed mismatch samples at the
-typical corner, untrimmed. The worst sample gives 28.6 dB against the
+typical corner, untrimmed. The worst sample gives 28.0 dB against the
 25 dB row, and without mismatch the core gives about 69 dB, so the leak is
 set by mismatch. Note that the extraction merges the four Nx 2 devices of
 each quad switch into one device, so the samples draw one quad mismatch
 per switch instead of four, and the figure is pessimistic for the core as
 drawn. With the quad split back into its sixteen devices in a copy of the
 extracted netlist, the worst sample gave 30.2 dB (design notes, LO
-isolation on the extracted core). The LO drive at the quad bases is
-0.24 to 0.41 V peak differential over the corners and modes (``conversion``,
-lo_swing_lp_v and lo_swing_hl_v).
+isolation on the extracted core, which was run before the LO shunt and
+tank changed). The LO drive at the quad bases is 0.29 to 0.44 V peak
+differential over the corners and modes (``conversion``, lo_swing_lp_v and
+lo_swing_hl_v).
 
 Bias and headroom
 -----------------
@@ -390,7 +394,7 @@ same rsil. The dVBE leg runs its unit diode at the fixed mirrored IREF, so
 the drop follows the resistor corner only through the logarithm of that
 leg. The table gives the drop from ``conversion`` (figure quad_base_drop,
 high-linearity mode) at the corners, and from ``make crossings`` at the
-passives-against-transistors crossings (commit b452a32).
+passives-against-transistors crossings (commit 45eac37).
 
 .. list-table::
    :header-rows: 1
@@ -406,13 +410,13 @@ passives-against-transistors crossings (commit b452a32).
    * - ss transistors, bcs passives and bipolars, 2.2 V, -40 C
      - 0.259
    * - ff transistors, wcs passives and bipolars, 2.6 V, 85 C
-     - 0.437
+     - 0.438
 
-A 5 ohm feed at the balun centre tap lowers the quad collectors by 0.1 V in
-high-linearity mode.
+A 6 ohm feed at the balun centre tap lowers the quad collectors by 0.13 V
+in high-linearity mode.
 
 The hand budget below uses V_BE from the npn13G2 device tables
-(``python3 -m upmixer.headroom``), a 0.34 V collector peak and a 0.15 V LO
+(``python3 -m upmixer.headroom``), a 0.34 V collector peak and a 0.22 V LO
 peak per side. The simulated largest V_CE in the performance table, up to
 3 dB past input P1dB in both modes, is the binding figure.
 
@@ -422,15 +426,15 @@ peak per side. The simulated largest V_CE in the performance table, up to
    * - Case
      - V_CE (V)
    * - quad maximum, cold
-     - 1.435
+     - 1.414
    * - quad maximum, hot
-     - 1.483
+     - 1.462
    * - gm transistor cut off, hot, 2.6 V
-     - 1.509
+     - 1.579
    * - gm transistor cut off, cold, 2.6 V
-     - 1.524
+     - 1.594
    * - quad minimum, hot
-     - 0.653
+     - 0.562
    * - LO buffer maximum, cold
      - 1.235
 
@@ -445,7 +449,7 @@ Layout
 
 The core is drawn from the kit's PCells by ``layout/draw_core.py``
 (``make layout``). It is 238.9 by 156.0 um, and ``signoff run
-signoff/core.toml`` on commit 2332577 gives an area of 37 268 um2, zero DRC
+signoff/core.toml`` on commit a088810 gives an area of 37 268 um2, zero DRC
 errors and an LVS match. The gm pair sits directly under the quad in common
 centroid, the LO buffer beside it, and the bias block below. Attach the
 output balun at the top edge (outp, outn, vcc), the LO tank at the top edge
@@ -491,7 +495,7 @@ v_knee (50 mV) and r_out (50 ohm) are set, not fitted. The balun is not
 modelled apart, because its response over the IF band is folded into g,
 and the agreement row shows that it moves the gain by no more than the
 row's figure. The fitted
-parameters below are from ``make model-records`` on commit 2332577.
+parameters below are from ``make model-records`` on commit a088810.
 
 .. list-table::
    :header-rows: 1
@@ -508,13 +512,13 @@ parameters below are from ``make model-records`` on commit 2332577.
      - 101.89
    * - v_ifcm
      - V
-     - 1.0342
-     - 0.98608
-     - 0.93174
+     - 1.0343
+     - 0.98618
+     - 0.93169
    * - h_if
      -
      - 0.90821
-     - 0.90124
+     - 0.90125
      - 0.89346
    * - f_if
      - GHz
@@ -528,54 +532,54 @@ parameters below are from ``make model-records`` on commit 2332577.
      - 0.67313
    * - g_lp
      -
-     - 5.4375
-     - 5.5185
-     - 5.4566
+     - 5.8634
+     - 5.793
+     - 5.5572
    * - vsat_lp
      - mV
-     - 133.53
-     - 144.81
-     - 157.86
+     - 131.24
+     - 145.65
+     - 159.66
    * - g_hl
      -
-     - 5.6259
-     - 6.2854
-     - 6.7097
+     - 6.1507
+     - 6.7578
+     - 7.0738
    * - vsat_hl
      - mV
-     - 210.46
-     - 219.84
-     - 230.36
+     - 212.46
+     - 213.62
+     - 227.82
    * - r_lo
      - ohm
-     - 73.684
-     - 82.125
-     - 89.462
+     - 73.917
+     - 83.674
+     - 93.13
    * - leak_lp
      -
-     - 0.00024061
-     - 0.00029417
-     - 0.00035438
+     - 0.00026117
+     - 0.00031575
+     - 0.00040757
    * - leak_hl
      -
-     - 0.00026134
-     - 0.00053587
-     - 0.00083973
+     - 0.00041454
+     - 0.00071195
+     - 0.0010198
    * - r_iref
      - kohm
-     - 11.151
-     - 10.588
-     - 10.019
+     - 11.155
+     - 10.595
+     - 10.026
    * - i_lp
      - mA
-     - 17.937
-     - 18.812
-     - 19.849
+     - 17.954
+     - 18.825
+     - 19.846
    * - i_hl
      - mA
-     - 28.063
-     - 29.216
-     - 30.638
+     - 28.083
+     - 29.238
+     - 30.645
 
 The model card of each corner gives the same values in SI units (f_if in
 Hz, vsat in V, r_iref in ohm, currents in A). To use the model, compile it
@@ -618,7 +622,7 @@ below VCC so that the buffer's larger swing stays within 1.6 V of V_CE.
 
 The I/Q core ``iq_core`` is not drawn yet. Its figures below come from its
 schematic with estimated wire loads, in the whole run of ``.ci/run`` on a
-clean clone of commit c78ce37 (``signoff run signoff/upmixer.toml``,
+clean clone of commit a088810 (``signoff run signoff/upmixer.toml``,
 SIGNOFF PASS), from the ``iq_conversion``, ``iq_compression``, ``trim``,
 ``trim_dac`` and ``iq_powerup`` benches. Each quad switch device takes its
 base through a 3.1 ohm resistor of its own, so that the drawn core keeps
@@ -758,23 +762,30 @@ and both modes:
 Crossings
 ~~~~~~~~~
 
-``make crossings`` runs the I/Q benches at four crossings of the corner
+``make crossings`` runs the I/Q benches at six crossings of the corner
 ranges: cold_high (slow corner at 2.6 V), hot_low (fast corner at 2.2 V),
-ss_bcs and ff_wcs (passives and bipolars against the MOS process), each
+ss_bcs and ff_wcs (passives and bipolars against the MOS process), and
+slow_hot and slow_hot_high (slow corner at 85 C, at 2.2 and 2.6 V), each
 with the trim supply of its side. Every row holds there on the schematic
-but the trim range at ff_wcs, 22.05 dB below the LO port against at most
-20 dB, where the quads see 0.198 V of LO drive. That range still cancels
-any leak that meets the 25 dB untrimmed row. The lowest low-power gain of
+but two. The trim range is 22.00 to 22.12 dB below the LO port, against at
+most 20 dB, at the three crossings where the wcs bipolars run hot and the
+quads see about 0.2 V of LO drive. That range still cancels any leak that
+meets the 25 dB untrimmed row. At slow_hot_high the power-up with VDDD
+absent puts 1.336 V across an LV keeper of the I DAC, against at most
+1.32 V. The lowest low-power gain of
 the crossings is 5.58 dB (ff_wcs), the lowest high-linearity OP1dB
-1.65 dBm (ff_wcs) and the largest V_CE 1.530 V (ss_bcs). The design notes
-give the whole table (section Crossings of the I/Q benches).
+1.65 dBm (ff_wcs) at the first four and -2.15 dBm at slow_hot, and the
+largest V_CE 1.530 V (ss_bcs). The design notes give the whole table
+(section Crossings of the I/Q benches).
 
 Verification time
 ~~~~~~~~~~~~~~~~~
 
 Every figure in this datasheet that names the whole run comes from one
-run of ``.ci/run`` on a clean clone of commit c78ce37: the tests, the
+run of ``.ci/run`` on a clean clone of commit a088810: the tests, the
 sign-off of the mixer at the three corners with its mismatch samples and
-faults, and the drawn core's DRC and LVS. It took 1528 s on 8 cores and
-197.8 CPU-minutes in all processes, within the budget of 200, so about
-100 minutes on 2 cores.
+faults, and the drawn core's DRC and LVS. It took 2023 s on 8 cores and
+263.2 CPU-minutes in all processes, over the budget of 200, so about
+132 minutes on 2 such cores. The same benches took 197.8 CPU-minutes at
+commit c78ce37, on the machine that ran it (design notes, CPU-minutes per
+bench).

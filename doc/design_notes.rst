@@ -496,7 +496,8 @@ largest V_CE of 1.603 V at the -5 dBm step, the first past
 iP1dB + 3 dB, where commit 78c6438 gave 1.584 V. The balun's centre-tap
 feed went from 5 to 6 ohm, which lowers the quad collectors by 0.13 V in
 high-linearity mode, and that corner then gave 1.585 V. The shunt carries
-no DC and the LO current only, @@SHUNT@@ mA peak at the fast corner.
+no DC and the LO current only, 0.63 mA peak at the fast corner (0.44 V of
+quad drive).
 
 Tried and not kept, each on copies of the extracted netlist at slow_hot:
 
@@ -513,7 +514,33 @@ Tried and not kept, each on copies of the extracted netlist at slow_hot:
   less gain.
 
 The crossings run above is on the final circuit. At the locked corners the
-whole run of ``.ci/run`` below gives the figures of the datasheet.
+whole run of ``.ci/run`` on commit a088810 (CPU-minutes per bench), against
+that of commit c78ce37, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit c78ce37
+     - Commit a088810
+   * - High-linearity OP1dB, slow, tt, fast (dBm)
+     - -2.41, -1.01, -0.14
+     - -1.55, -0.67, 0.24
+   * - Low-power gain, slow, tt, fast (dB)
+     - 6.04, 6.04, 5.71
+     - 6.70, 6.46, 5.87
+   * - Largest V_CE to iP1dB + 3 dB, fast (V)
+     - 1.545
+     - 1.527
+   * - Supply power, high linearity, tt (mW)
+     - 70.1
+     - 70.2
+   * - Rejection at 2.5 GHz IF, fast (dB)
+     - 5.62
+     - 5.62
+   * - LO isolation, worst of 20 samples (dB)
+     - 28.63
+     - 28.04
 
 Compression read against a compressed step
 -------------------------------------------
@@ -1644,11 +1671,11 @@ CPU time. ``.ci/run`` itself prints the CPU time of every process on the
 machine over the whole run, from ``/proc/stat``, against the budget of
 200 CPU-minutes, so that every run states it.
 
-The whole run of ``.ci/run`` on a clean clone of commit c78ce37 with an
+The whole run of ``.ci/run`` on a clean clone of commit a088810 with an
 empty HOME (extracted single core, I/Q schematic) ended in SIGNOFF PASS
-for both configurations. It took 1528 s on 8 cores (``make test`` 1525 s)
-and 197.8 CPU-minutes in all processes, within the 200 of the budget.
-Its ``make cputime``:
+for both configurations. It took 2023 s on 8 cores (``make test`` 2020 s)
+and 263.2 CPU-minutes in all processes, over the budget of 200. Its ``make
+cputime``, beside the kernel CPU-minutes of the run of commit c78ce37:
 
 .. list-table::
    :header-rows: 1
@@ -1657,100 +1684,107 @@ Its ``make cputime``:
      - Processes
      - ngspice elapsed minutes
      - Kernel CPU-minutes
-     - Before (commit 6490777)
+     - Commit c78ce37
    * - compression
-     - 25
-     - 52.5
+     - 24
+     - 59.5
+     - 12.5
      - 11.6
-     - 40.8
    * - conversion
      - 3
-     - 11.9
+     - 12.9
      - not printed (deck bench)
-     - not printed
+     - not printed (deck bench)
    * - if_response
      - 18
-     - 63.8
+     - 76.1
+     - 29.9
      - 25.7
-     - 52.3
    * - isolation
      - 20
-     - 12.3
+     - 14.8
      - not printed (deck bench)
-     - not printed
+     - not printed (deck bench)
    * - mode_pin
      - 3
      - 0.5
      - not printed (deck bench)
-     - not printed
+     - not printed (deck bench)
    * - model
      - 72
-     - 57.6
+     - 66.7
+     - 28.2
      - 24.2
-     - 42.0
    * - model_filter
      - 12
-     - 0.4
+     - 0.5
      - 0.2
      - 0.2
    * - powerup
      - 2
-     - 1.0
+     - 1.1
      - 0.8
      - 0.8
    * - iq_conversion
      - 50
-     - 105.4
+     - 136.8
+     - 56.7
      - 43.2
-     - 68.8
    * - iq_compression
      - 38
-     - 93.7
+     - 144.8
+     - 38.4
      - 25.3
-     - 62.9
    * - trim
      - 269
-     - 120.2
+     - 188.3
+     - 55.7
      - 35.1
-     - 76.5
    * - trim_dac
      - 23
-     - 8.9
+     - 12.2
+     - 11.2
      - 8.2
-     - 8.6
    * - iq_powerup
      - 18
-     - 1.9
+     - 2.6
+     - 1.5
      - 1.1
-     - not built
    * - faults: crossed_lo (conversion)
      - 1
-     - 1.1
+     - 1.5
      - not printed (deck bench)
-     - not printed
+     - not printed (deck bench)
    * - faults: filter_cap (model_filter)
      - 12
-     - 0.4
+     - 0.5
      - 0.2
-     - 0.3
+     - 0.2
    * - faults: swapped_quadrature (iq_conversion)
      - 6
-     - 5.0
+     - 7.3
+     - 6.5
      - 4.5
-     - 5.4
    * - faults: dac_unit_open (trim_dac)
      - 3
-     - 1.2
+     - 1.7
+     - 1.5
      - 1.0
-     - 1.8
 
-The command benches took 181.2 kernel CPU-minutes of the 197.8. The rest
-is the deck benches, the drawn core's extraction, DRC and LVS, the device
-tables and the tests. The whole run before took about 388 CPU-minutes,
-so it would not have finished within CI's 120 minutes on 2 cores, and on
-2 cores this one takes about 100 minutes.
+The command benches took 243.4 kernel CPU-minutes of the 263.2. Every
+bench took 1.1 to 1.6 times the CPU of the run of commit c78ce37, and the
+I/Q benches, whose circuit and decks did not change, 1.3 to 1.6 times.
+The nominal ``iq_conversion`` runs at the typical corner, run again on this machine
+with nothing else running (``signoff sim signoff/upmixer.toml iq_conversion
+--corner tt --samples 0``), took 66 to 73 s of CPU each at commit 78c6438
+and 68 to 78 s at commit a088810, 131 and 133 s for the longest. So this
+machine runs the same work slower than the one that recorded 197.8
+CPU-minutes, and on 2 such cores the whole CI would take
+about 132 minutes against CI's 120. The budget is on the open list until
+the CI is cut again.
 
-The saving came in three recorded steps, each in its own note above:
+The whole CI once took about 388 CPU-minutes. The saving to 197.8 came in
+three recorded steps, each in its own note above:
 
 - the trim DACs without logic (DAC lines from the trim register), about a
   quarter off every I/Q transient;
@@ -1765,6 +1799,5 @@ The saving came in three recorded steps, each in its own note above:
 What did not save time, and stays, is in I/Q conversion start, Trim DACs
 set the time of every I/Q run and the attempt with two points a code in
 Trim DAC bench on the core. The DAC stays transistors in every RF bench.
-Note that only 2.2 CPU-minutes of the budget are left. The drawn I/Q core
-adds extracted capacitance to every I/Q run, so its runs will take longer
-than these on the schematic.
+The drawn I/Q core adds extracted capacitance to every I/Q run, so its
+runs will take longer than these on the schematic.

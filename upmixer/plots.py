@@ -25,8 +25,8 @@ def compression_curves(folder):
         points = []
         for path in folder.glob(f"*/compression_mode{number}_*.txt"):
             columns = measure.read_waveforms(path)
-            points.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.SHORT_WINDOW),
-                           post.output_dbm(columns, post.RF_FREQ, post.SHORT_WINDOW)))
+            points.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.COMPRESSION_WINDOW),
+                           post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW)))
         if len(points) < 5:
             raise measure.MeasureError(f"{folder}: too few compression steps for {mode}")
         curves[mode] = tuple(map(np.array, zip(*sorted(points))))

@@ -33,24 +33,24 @@ An image-reject up-converter built from the same blocks. Two channels, each an I
 
 ## Results
 
-The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/run` on a clean clone of commit c78ce37, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every single-mixer transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic. Rows that begin with "I/Q" come from the schematic of `iq_core` with estimated wire loads ("met on the schematic"), since the I/Q core is not drawn yet; their mismatch rows run 20 samples at the typical corner.
+The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/run` on a clean clone of commit a088810, over the typical, slow and fast corners, which ended in SIGNOFF PASS. Every single-mixer transistor figure comes from the extracted layout: the drawn core as signoff extracts it (transistors, resistors, capacitors and wiring capacitance), inside the top cell's lumped IF network, LO tank and balun. Rows that begin with "Model" come from the Verilog-A model, fitted at each corner from the extracted transistors by the `model` bench. The LO isolation samples draw one mismatch per quad switch, because the extraction merges each switch's four devices into one, so that figure is pessimistic. Rows that begin with "I/Q" come from the schematic of `iq_core` with estimated wire loads ("met on the schematic"), since the I/Q core is not drawn yet; their mismatch rows run 20 samples at the typical corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.0388 | dB | tt | 6.0388 | 6.0388 | met |
-| Whole circuit up-converts, both modes, every corner | at least -3 | 5.707 | dB | fast | 5.707 | 6.0391 | met |
-| SSB conversion gain, low-power mode | at least -3 | 5.707 | dB | fast | 5.707 | 6.0391 | met |
-| Output 1 dB compression, high-linearity mode | at least -4 | -2.4078 | dBm | slow | -2.4078 | -0.13645 | met |
-| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.7958 | dB | tt | 4.7958 | 4.7958 | met |
-| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.6237 | dB | fast | 5.6237 | 7.2655 | met |
-| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6465 | dB | slow | 1.0989 | 1.6465 | met |
-| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.014342 | dB | slow | 0.0099976 | 0.014342 | met |
-| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.633 | dB | tt sample 18 | 28.633 | 50.054 | met |
-| Supply power, high-linearity mode | at most 75 | 70.112 | mW | tt | 70.112 | 70.112 | met |
-| Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5452 | V | fast | 1.4817 | 1.5452 | met |
-| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20221 | dB | slow | 0.083959 | 0.20221 | met |
-| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.0388 | dB | tt | 6.0388 | 6.0388 | met (stretch) |
-| Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.829 | dB | tt | 12.829 | 12.829 | met (stretch) |
+| Whole circuit up-converts, both modes, typical corner | at least -3 | 6.4648 | dB | tt | 6.4648 | 6.4648 | met |
+| Whole circuit up-converts, both modes, every corner | at least -3 | 5.8727 | dB | fast | 5.8727 | 6.6967 | met |
+| SSB conversion gain, low-power mode | at least -3 | 5.8727 | dB | fast | 5.8727 | 6.6967 | met |
+| Output 1 dB compression, high-linearity mode | at least -4 | -1.5521 | dBm | slow | -1.5521 | 0.237 | met |
+| High-linearity OP1dB above low-power OP1dB | at least 3 | 4.6761 | dB | tt | 4.6761 | 4.6761 | met |
+| Gain at 1.25 GHz IF above gain at 2.5 GHz IF, worse mode | at least 5 | 5.6239 | dB | fast | 5.6239 | 7.2643 | met |
+| Gain spread from 0.1 to 1.25 GHz IF, worse mode | at most 2 | 1.6404 | dB | slow | 1.0953 | 1.6404 | met |
+| Largest gain rise toward higher IF from 0.1 to 1.25 GHz (monotonic, no peaking, 0.1 dB resolution) | at most 0.1 | 0.01277 | dB | fast | 0.0025804 | 0.01277 | met |
+| LO-to-RF isolation at 90 GHz, untrimmed, worse mode, per mismatch sample | at least 25 | 28.038 | dB | tt sample 20 | 28.038 | 48.38 | met |
+| Supply power, high-linearity mode | at most 75 | 70.176 | mW | tt | 70.176 | 70.176 | met |
+| Largest collector-emitter voltage of any npn13G2, both modes, drive up to 3 dB beyond input P1dB | at most 1.6 | 1.5269 | V | fast | 1.4814 | 1.5269 | met |
+| Verilog-A model against transistors on conversion gain, worse mode | at most 1 | 0.20045 | dB | slow | 0.08368 | 0.20045 | met |
+| SSB conversion gain, low-power mode (stretch) | at least 2 | 6.4648 | dB | tt | 6.4648 | 6.4648 | met (stretch) |
+| Gain at 1.25 GHz IF above gain at 3.75 GHz IF (stretch) | at least 12 | 12.824 | dB | tt | 12.824 | 12.824 | met (stretch) |
 | I/Q: whole circuit up-converts to the upper sideband, both modes, typical corner | at least -3 | 9.8757 | dB | tt | 9.8757 | 9.8757 | met on the schematic |
 | I/Q: upper-sideband conversion gain, low-power mode | at least 0 | 8.9677 | dB | fast | 8.9677 | 10.496 | met on the schematic |
 | I/Q: lower sideband below the upper sideband, untrimmed image, worse mode | at least 30 | 38.825 | dB | tt | 38.825 | 44.526 | met on the schematic |
@@ -71,12 +71,12 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/
 | gm pair current, MODE at 0 V (low power near 10 mA, high linearity near 20 mA) | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
 | gm pair current, MODE open | at most 14 | 9.9553 | mA | fast | 9.8183 | 9.9553 | met |
 | gm pair current, MODE at VCC | at least 14 | 19.584 | mA | slow | 19.584 | 20.341 | met |
-| LO buffer pair current with a ground-referenced LO source | at least 3 | 5.5983 | mA | slow | 5.5983 | 7.1299 | met |
+| LO buffer pair current with a ground-referenced LO source | at least 3 | 5.5996 | mA | slow | 5.5996 | 7.1318 | met |
 | Largest V_CE of any npn13G2, supply and IREF ramped together | at most 1.6 | 1.3031 | V | fast | 1.3031 | 1.3031 | met |
 | Largest collector current of any npn13G2 while its V_CE is above 1.6 V, share of its operating current, IREF ramped with the supply | at most 1 | 0 | % | fast | 0 | 0 | met |
 | As above, IREF 1 us after the supply | at most 1 | 0.002996 | % | fast | 0.002996 | 0.002996 | met |
 | As above, IREF absent | at most 1 | 0.0029958 | % | fast | 0.0029958 | 0.0029958 | met |
-| Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 2.3893 | uA | fast | 2.3893 | 2.3893 | met |
+| Supply current with IREF absent, so no npn13G2 conducts | at most 100 | 2.4442 | uA | fast | 2.4442 | 2.4442 | met |
 | I/Q: largest V_CE of any npn13G2, IREF ramped with or before VCC, VDDD before them, with them or absent | at most 1.6 | 1.3241 | V | fast | 1.3241 | 1.3241 | met on the schematic |
 | I/Q: largest collector current of any npn13G2 while its V_CE is above 1.6 V, share of its operating current, VCC 0.5 us before VDDD and IREF | at most 1 | 0.016411 | % | fast | 0.016411 | 0.016411 | met on the schematic |
 | I/Q: as above, VDDD 0.5 us before VCC and IREF | at most 1 | 0 | % | fast | 0 | 0 | met on the schematic |
@@ -87,9 +87,9 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/
 | I/Q: supply current with IREF absent, so no npn13G2 conducts | at most 100 | 6.9806 | uA | fast | 6.9806 | 6.9806 | met on the schematic |
 | I/Q: current of either trim DAC with IREF absent, whatever VDDD and the code (a step is about 17 uA) | at most 1 | 0.39695 | uA | fast | 0.39695 | 0.39695 | met on the schematic |
 | I/Q: largest gate-source, drain-source or gate-drain voltage of any LV MOS of the trim DACs and their bias, every power-up order, both DACs at full scale of either sign | at most 1.32 | 1.3034 | V | fast | 1.3034 | 1.3034 | met on the schematic |
-| Model: SSB conversion gain, low-power mode | at least -3 | 5.6734 | dB | fast | 5.6734 | 6.053 | met |
-| Model: output 1 dB compression, high-linearity mode | at least -4 | -2.4487 | dBm | slow | -2.4487 | -0.14361 | met |
-| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.7212 | dB | tt | 4.7212 | 4.7212 | met |
+| Model: SSB conversion gain, low-power mode | at least -3 | 5.8391 | dB | fast | 5.8391 | 6.7101 | met |
+| Model: output 1 dB compression, high-linearity mode | at least -4 | -1.6007 | dBm | slow | -1.6007 | 0.2213 | met |
+| Model: high-linearity OP1dB above low-power OP1dB | at least 3 | 4.6285 | dB | tt | 4.6285 | 4.6285 | met |
 | Model: gain at 1.25 GHz IF above gain at 2.5 GHz IF | at least 5 | 5.6645 | dB | fast | 5.6645 | 7.078 | met |
 | Model: gain spread from 0.1 to 1.25 GHz IF | at most 2 | 1.5179 | dB | slow | 1.1745 | 1.5179 | met |
 | Model: largest gain rise toward higher IF from 0.1 to 1.25 GHz | at most 0.1 | 0 | dB | tt | 0 | 0 | met |
@@ -98,9 +98,9 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/
 
 `signoff run signoff/core.toml` in the same run checks the drawn single core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults (a crossed LO pair, an IF shunt capacitor at half value, the quadrature split's outputs swapped and one trim DAC segment left open) are caught by function_tt, model_reject_2g5, iq_function_tt and iq_dac_dnl. Five `trim` processes found no operating point at first and ran again with gmin steps of two, as the design notes describe.
 
-The whole CI took 1528 s (25.5 min) on 8 cores and 197.8 CPU-minutes in all processes, within its budget of 200, so about 100 minutes on a 2-core machine. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the I/Q benches at four crossings of the corner ranges, where every row holds on the schematic except the trim range at ff_wcs (22.05 dB against at most 20 dB). The design notes give the table.
+The whole CI took 2023 s (33.7 min) on 8 cores and 263.2 CPU-minutes in all processes, over its budget of 200. Every bench took 1.1 to 1.6 times the CPU of the run of commit c78ce37 (197.8 CPU-minutes), the unchanged I/Q benches the most, and the nominal `iq_conversion` runs of commit 78c6438 take as long on this machine as those of this commit (66 to 73 s each), so the rise comes from the machine. On 2 such cores the CI would take about 132 minutes against CI's 120, so the budget is on the open list. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the block benches at six crossings of the corner ranges, two of them the slow corner at 85 C. Every single-mixer row holds there, with a high-linearity OP1dB of -3.70 dBm at the slow corner at 85 C and 2.2 V. The I/Q benches miss the trim range where the wcs bipolars run hot (22.0 to 22.1 dB against at most 20 dB) and the LV limit of the power-up at the slow corner at 85 C and 2.6 V (1.336 V against 1.32 V). The design notes give the tables.
 
-`signoff/pending` lists what is still open: the drawn I/Q core with its extracted device count (IQ6), split drawing (IQ7) and DAC rail (IQ8), the trim register and its fault, the load-and-trim run, the I/Q model and datasheet, the floor of the trimmed figures (the trim runs at `reltol=1e-4` sit 69.6 dB below the LO port from a run at `reltol=1e-5` at worst, against 70 dB) and the trim range at the ff_wcs crossing. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
+`signoff/pending` lists what is still open: the drawn I/Q core with its extracted device count (IQ6), split drawing (IQ7) and DAC rail (IQ8), the trim register and its fault, the load-and-trim run, the I/Q model and datasheet, the floor of the trimmed figures (the trim runs at `reltol=1e-4` sit 69.6 dB below the LO port from a run at `reltol=1e-5` at worst, against 70 dB) the trim range at the crossings where the wcs bipolars run hot, the LV limit of the I/Q power-up at one crossing, and the CI's CPU-minutes on this machine. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
 
 ## Getting started
 

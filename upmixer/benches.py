@@ -56,8 +56,7 @@ def compression(folder):
             for level in levels:
                 name, _, outputs = compression_run(mode, level)
                 columns = post.read_with_ground(folder / name / outputs[0])
-                found[mode][level] = (post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.COMPRESSION_WINDOW),
-                                      post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW))
+                found[mode][level] = post.compression_step(columns)
         return found
 
     searches = steps.search(COMPRESSION_LEVELS, steps.guess(COMPRESSION_GUESS), steps_round)

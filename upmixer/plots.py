@@ -24,9 +24,7 @@ def compression_curves(folder):
     for number, mode in post.MODES.items():
         points = []
         for path in folder.glob(f"*/compression_mode{number}_*.txt"):
-            columns = measure.read_waveforms(path)
-            points.append((post.source_dbm(columns, "v(ifa)", "v(ifb)", post.IF_FREQ, post.COMPRESSION_WINDOW),
-                           post.output_dbm(columns, post.RF_FREQ, post.COMPRESSION_WINDOW)))
+            points.append(post.compression_step(measure.read_waveforms(path)))
         if len(points) < 5:
             raise measure.MeasureError(f"{folder}: too few compression steps for {mode}")
         curves[mode] = tuple(map(np.array, zip(*sorted(points))))

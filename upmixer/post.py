@@ -121,6 +121,12 @@ def output_dbm(columns, freq, window):
     return measure.tone_power_dbm(columns["time"], columns["v(rfout)"], freq, *window, LOAD_OHMS)
 
 
+def compression_step(columns):
+    """Available IF drive and 91.25 GHz output of one compression step, in dBm."""
+    return (source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, COMPRESSION_WINDOW),
+            output_dbm(columns, RF_FREQ, COMPRESSION_WINDOW))
+
+
 def gain_db(columns, if_freq, window):
     available = source_dbm(columns, "v(ifa)", "v(ifb)", if_freq, window)
     return measure.conversion_gain_db(output_dbm(columns, LO_FREQ + if_freq, window), available)
@@ -228,9 +234,8 @@ def compression(folder):
         steps = []
         for path in paths:
             columns = read_with_ground(path)
-            drive = source_dbm(columns, "v(ifa)", "v(ifb)", IF_FREQ, COMPRESSION_WINDOW)
             devices = device_vce(columns)
-            steps.append((drive, output_dbm(columns, RF_FREQ, COMPRESSION_WINDOW), devices, *largest(devices)))
+            steps.append((*compression_step(columns), devices, *largest(devices)))
         steps.sort(key=lambda step: step[0])
         drives, outputs = np.array([step[0] for step in steps]), np.array([step[1] for step in steps])
         for drive, output, _, vce, name in steps:

@@ -1780,8 +1780,12 @@ with nothing else running (``signoff sim signoff/upmixer.toml iq_conversion
 and 68 to 78 s at commit a088810, 131 and 133 s for the longest. So this
 machine runs the same work slower than the one that recorded 197.8
 CPU-minutes, and on 2 such cores the whole CI would take
-about 132 minutes against CI's 120. The budget is on the open list until
-the CI is cut again.
+about 132 minutes against CI's 120. A second whole run, on a clean clone
+of commit 4d5fdc7 beside the locked files (the lock compared and passed),
+gave every figure of the first to the last digit, SIGNOFF PASS for both
+configurations, 2350 s and 305.5 CPU-minutes, so the machine's own speed
+moves the total by a sixth between runs. The budget is on the open list
+until the CI is cut again.
 
 The whole CI once took about 388 CPU-minutes. The saving to 197.8 came in
 three recorded steps, each in its own note above:

@@ -98,7 +98,7 @@ The table is signoff's spec table of `signoff run signoff/upmixer.toml` in `.ci/
 
 `signoff run signoff/core.toml` in the same run checks the drawn single core alone: zero DRC errors, an LVS match, 37 268 um2, and the planted emitter-strap fault caught. The planted faults (a crossed LO pair, an IF shunt capacitor at half value, the quadrature split's outputs swapped and one trim DAC segment left open) are caught by function_tt, model_reject_2g5, iq_function_tt and iq_dac_dnl. Five `trim` processes found no operating point at first and ran again with gmin steps of two, as the design notes describe.
 
-The whole CI took 2023 s (33.7 min) on 8 cores and 263.2 CPU-minutes in all processes, over its budget of 200. Every bench took 1.1 to 1.6 times the CPU of the run of commit c78ce37 (197.8 CPU-minutes), the unchanged I/Q benches the most, and the nominal `iq_conversion` runs of commit 78c6438 take as long on this machine as those of this commit (66 to 73 s each), so the rise comes from the machine. On 2 such cores the CI would take about 132 minutes against CI's 120, so the budget is on the open list. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the block benches at six crossings of the corner ranges, two of them the slow corner at 85 C. Every single-mixer row holds there, with a high-linearity OP1dB of -3.70 dBm at the slow corner at 85 C and 2.2 V. The I/Q benches miss the trim range where the wcs bipolars run hot (22.0 to 22.1 dB against at most 20 dB) and the LV limit of the power-up at the slow corner at 85 C and 2.6 V (1.336 V against 1.32 V). The design notes give the tables.
+The whole CI took 2023 s (33.7 min) on 8 cores and 263.2 CPU-minutes in all processes, over its budget of 200. Every bench took 1.1 to 1.6 times the CPU of the run of commit c78ce37 (197.8 CPU-minutes), the unchanged I/Q benches the most, and the nominal `iq_conversion` runs of commit 78c6438 take as long on this machine as those of this commit (66 to 73 s each), so the rise comes from the machine. On 2 such cores the CI would take about 132 minutes against CI's 120, and a second run of the same work (commit 4d5fdc7) took 305.5 CPU-minutes, so the budget is on the open list. `.ci/run` prints both figures at its end, and `make cputime` gives the ngspice time of each bench. The I/Q power-up in every order of VCC, VDDD and IREF holds every npn13G2 under 0.02 % of its operating current above 1.6 V of V_CE at the fast corner, and every LV device of the trim DACs within 1.32 V. `make crossings` runs the block benches at six crossings of the corner ranges, two of them the slow corner at 85 C. Every single-mixer row holds there, with a high-linearity OP1dB of -3.70 dBm at the slow corner at 85 C and 2.2 V. The I/Q benches miss the trim range where the wcs bipolars run hot (22.0 to 22.1 dB against at most 20 dB) and the LV limit of the power-up at the slow corner at 85 C and 2.6 V (1.336 V against 1.32 V). The design notes give the tables.
 
 `signoff/pending` lists what is still open: the drawn I/Q core with its extracted device count (IQ6), split drawing (IQ7) and DAC rail (IQ8), the trim register and its fault, the load-and-trim run, the I/Q model and datasheet, the floor of the trimmed figures (the trim runs at `reltol=1e-4` sit 69.6 dB below the LO port from a run at `reltol=1e-5` at worst, against 70 dB) the trim range at the crossings where the wcs bipolars run hot, the LV limit of the I/Q power-up at one crossing, and the CI's CPU-minutes on this machine. The model's long IF sweep, two-tone OIP3 and compression are recorded in Model records, which `make model-records` writes under `doc/`.
 
